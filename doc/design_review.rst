@@ -1,0 +1,226 @@
+=============================
+Canary library design review
+=============================
+
+1 Design
+========
+
+The library adds two canary flip-flops from Proposal and Evaluation of a New
+Canary Flip-Flop to Mitigate Missed Timing-Error Prediction to the
+sky130_fd_sc_hd rows of one block, a two-stage pipelined 16-bit ripple-carry
+adder. The conventional canary (canary_dff_1) pairs a master-slave flip-flop
+with a shadow latch whose D input is delayed by the dlyel_1 circuit. An XOR of
+the master latch and the shadow latch drives ERR_PRE. The soft-edge canary
+(secanary_dff_1) clocks its master latch through the ckdly_1 circuit, so the
+main flip-flop borrows time while the shadow latch still closes at CLK. In the
+block the 48 ERR_PRE outputs are collected by a three-level tree of errcol4_1
+into errhold_lat_1, which holds a prediction for a whole cycle.
+
+The architecture (Canary flip-flop library for SKY130: architecture) went
+through a design review before any design work. Every finding gives a failing
+case that was worked through the plan at a stated corner or budget. The
+failing cases were computed from the plan and the kit's Liberty tables, and no
+simulation was run for them. The architecture was changed as each fix states,
+and no requirement was eased. Later work that changes the architecture gets
+the same review.
+
+2 Findings of the design review of the architecture
+===================================================
+
+The findings of the design review of the architecture are listed in the table
+below. Section numbers in the fix column refer to the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 27 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - pre_edge taken as the first rise of ERR_PRE in the high phase. With
+       the XOR on Q, ERR_PRE rises after every edge with new data until Q
+       follows (latch 0.23 to 0.33 ns, XOR 0.13 to 0.16 ns), so pre_edge
+       reads about t_dly + 0.4 ns. With the delay element cut to zero, PRE
+       still reads about +0.3 ns and the short_dlyel fault is not caught.
+     - high
+     - The XOR compares the master latch with the shadow latch (Section
+       3.3). pre_edge is the level of ERR_PRE at the falling edge of CLK
+       (Section 4).
+     - The short_dlyel fault, which must fail spec:canary_dff_1_pre_rise
+       and spec:canary_dff_1_pre_fall, and a calculation of pre_edge minus
+       t_dly against the shadow latch setup at tt_025C_1v80. Not built yet.
+       Listed in signoff/pending as ``review:R1``.
+   * - R2
+     - A D-to-ERR_PRE arc in Liberty turns every long carry path into a
+       half-cycle path into errhold_lat_1. At ss_100C_1v60 the arrival is
+       near T + 2.5 ns against T/2, a slack of about -8 ns that no repair
+       can close.
+     - high
+     - ERR_PRE has a static function of 0 and no timing arc (Section 6.1).
+       The slice benches time the error path instead (Sections 3.4 and
+       6.3).
+     - report_checks to errhold_lat_1/D, which must show no path through a
+       canary D pin, and the margin.false_predictions and gap rows. Not
+       built yet. Listed in signoff/pending as ``review:R2``.
+   * - R3
+     - Prediction occurs in a window, not above a threshold. One carry hop
+       (0.33 to 0.39 ns) is longer than the window (about t_dly), so
+       supplies without prediction lie between errors. A bisection on
+       prediction alone can then report prediction below error for a
+       correct canary.
+     - high
+     - Two monotonic predicates are searched, E (any error) and P
+       (prediction or error), each from a 0.05 V grid refined to 0.01 V
+       (Section 9.4).
+     - A unit test of the search on a synthetic profile with a one-point
+       gap, and ``make sweep`` printing both predicates at all 51 points.
+       Not built yet. Listed in signoff/pending as ``review:R3``.
+   * - R4
+     - OpenROAD's hold repair uses one buffer master for a whole run. At ff
+       the delay per area of ckdly_1 is within 5% of that of dlyel_1, so
+       dlyel_1 (and possibly both) gets no instance and the routed check of
+       every row cell fails.
+     - high
+     - The library variant instantiates every row cell in its RTL where it
+       has a real job, and the flow fails when a row cell has no instance
+       (Section 8.2).
+     - A count of masters in the routed library variant, and the routed
+       check of signoff. Not built yet. Listed in signoff/pending as
+       ``review:R4``.
+   * - R5
+     - Icarus Verilog does not act on timing checks, so a soft-edge model
+       that relies on ``$setuphold`` captures D at the edge. A D arriving
+       50 ps after the edge gives the right Y and a prediction in ngspice,
+       but a wrong Y and no prediction in Icarus.
+     - medium
+     - The borrow and t_dly are part of the model's structure, with values
+       from user-defined attributes of the Liberty file (Sections 6.1 and
+       6.2).
+     - A D-arrival sweep of each canary alone in Icarus and in ngspice,
+       with thresholds within 10% of t_dly, and the cosim rows. Not built
+       yet. Listed in signoff/pending as ``review:R5``.
+   * - R6
+     - The two canary families have the same pins and function. Without
+       footprints, repair can upsize secanary_dff_1 into canary_dff_2,
+       which has the shorter clock-to-Q, and the soft-edge variant becomes
+       a mixed block.
+     - medium
+     - Each family has its own cell_footprint (Section 6.1).
+     - A count of register masters in the final netlist of each variant.
+       A test copy of the Liberty file without footprints must make that
+       count fail. Not built yet. Listed in signoff/pending as
+       ``review:R6``.
+   * - R7
+     - A sweep period set from the stage-1 chain of the canary variant
+       leaves about 50 ps at 1.80 V for the secanary stage-2 run, whose
+       launch clock-to-Q is longer. Its thresholds can then sit at 1.80 V
+       and be logged as if measured.
+     - medium
+     - The sweep period is set from the slowest of the four runs, and a
+       row requires no event at 1.80 V (Sections 9.4 and 10.3).
+     - The margin.top_events row, and the same bench at a shortened period,
+       which must fail that row. Not built yet. Listed in signoff/pending
+       as ``review:R7``.
+   * - R8
+     - Characterisation with 5 by 5 tables for five arcs and 3 by 3
+       constraint tables found by 11-step bisection needs about 9,300
+       transients. That is at least 307 CPU-minutes, against a 12-minute
+       share on an 8-core CI.
+     - high
+     - Constraint tables are 2 by 2 and found by a seeded secant search.
+       All points of a table run as copies in one short transient from
+       ``.ic`` values, and the characteriser has a cap of 45 CPU-minutes
+       (Section 7).
+     - The transient count and CPU time that the characteriser prints,
+       and the time of each step that CI prints. Not built yet. Listed in
+       signoff/pending as ``review:R8``.
+   * - R9
+     - One slice of about 2,000 transistors, run 162 times, costs about
+       224 CPU-minutes for the studies alone.
+     - high
+     - Each study has its own small slice. CI runs the hold check on a
+       0.05 V grid and leaves the full grid to ``make sweep``, and the
+       margin rows run at tt only (Sections 8.4, 9.3 and 9.4).
+     - The step times that CI prints, against the budget table. Not built
+       yet. Listed in signoff/pending as ``review:R9``.
+   * - R10
+     - The step table, in minutes on 8 cores, comes to 186 to 204 minutes
+       on a 2-core machine, beyond the 60 minutes allowed for CI.
+     - high
+     - The budget is 110 CPU-minutes in all, with a share for each step,
+       so that 2 cores finish inside 60 minutes (Section 11).
+     - The wall and CPU time that CI prints for every step, and a run of
+       ``.ci/run`` limited to two cores whenever the architecture changes.
+       Not built yet. Listed in signoff/pending as ``review:R10``.
+   * - R11
+     - With the XOR on Q, the pulse after each edge must clear three NOR4
+       levels before CLK falls. That takes 1.9 to 2.8 ns at tt and 4.1 to
+       5.9 ns at ss. At a 5.5 ns period errhold_lat_1 latches 1 in every
+       cycle, and every margin row passes without meaning.
+     - medium
+     - The master-latch comparator removes the pulse, and errcol4_1 is a
+       NOR2 into a NAND2 (Sections 3.3 and 3.4). A row counts false
+       predictions.
+     - The margin.false_predictions row at 1.80 V and 1.30 V. Not built
+       yet. Listed in signoff/pending as ``review:R11``.
+   * - R12
+     - The width budget of canary_dff_1 (50 sites) is larger than the kit
+       assembly that it was meant to beat (43 sites), and dlyel_1 needs
+       about 13 sites against a budget of 12. The first and last rows have
+       a tap every 14 um, so no canary fits there.
+     - low
+     - The kit assembly is a comparison, not a target. dlyel_1 has 14
+       sites, and canaries are kept off the first and last rows (Section
+       1).
+     - The width_um figure of each cell in the signoff run against its
+       budget, reported in the datasheets. Available now for errcol4_1 and
+       errhold_lat_1 only, against 12 and 20 sites. The canaries are not
+       drawn yet, and their part is listed in signoff/pending as
+       ``review:R12``.
+
+3 Finding of a second review of the plan
+========================================
+
+A second review of the plan recomputed the cost of the slice simulations
+against the CI budget. Its finding is listed in the table below. The fix is
+part of the margin bench, and it is not built yet because no slice exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 27 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - The slice simulations alone exceed the 34 CPU-minutes of CI step 5,
+       so CI runs past 60 minutes. Section 7 of the architecture gives 1
+       to 6 s per 40 ns of one dfxtp_1. Slice one is about 50 dfxtp_1
+       equivalents and slice two about 100, so three 6 ns cycles cost at
+       least 22 s and 45 s. The
+       margin study needs about 64 transients, which is about 36
+       CPU-minutes at the fastest figure and over 3 hours at the slowest.
+     - high
+     - In CI the monotonic predicates are bisected, and canaries and tree
+       branches that cannot cause the first event are replaced by their pin
+       loads. The full slices are kept for ``make sweep``. The budget is
+       recomputed from one timed slice before the margin bench lands.
+     - The timed slice, and the CPU time of step 5 that CI prints against
+       its share of 34 CPU-minutes. Not built yet. Listed in
+       signoff/pending as ``review:S1``.
+
+4 Coverage at this stage
+========================
+
+At this stage only the cell template and the cells errcol4_1 and errhold_lat_1
+are built. The signoff command judges them with its drc, abutment, lvs,
+pex, lef and original checks. Of what these report, only the width_um figures
+bear on a finding (R12). The benches, the characteriser, the block and the
+fault patches do not exist yet, so no other finding has a covering test. Each
+test is added with the part that it guards, and its row in signoff/pending is
+removed once that test runs in CI and passes.
