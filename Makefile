@@ -62,7 +62,7 @@ pending:
 # One step each, timed; the committed LEF is judged as it is, never
 # overwritten here.
 ci: kit
-	@rm -f $(BUILD)/ci/times
+	@[ -n "$$CI_STEPS_STARTED" ] || rm -f $(BUILD)/ci/times
 	$(STEP) cells    $(MAKE) cells
 	$(STEP) extract  signoff extract signoff/cells.toml
 	$(STEP) signoff  signoff run signoff/cells.toml
