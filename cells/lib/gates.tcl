@@ -51,27 +51,37 @@ proc gate::inverter {x} {
     return [dict create in $pad out $out]
 }
 
-# NAND2: NMOS in series, PMOS in parallel.  Landings jog outwards, so the
-# output crosses the channel in the middle column and drops to the end of
-# the series stack below the landings.
+# Two gate columns sharing diffusion, with landings jogged outwards so
+# the middle column is free to cross the channel.  Returns the landings
+# and the three contact columns.
+proc gate::pair {x n_w n_cover} {
+    set x2 [expr {$x + 0.44}]
+    cell::fet nfet $x  $n_w  0.15 1 $n_cover
+    cell::fet nfet $x2 $n_w  0.15 1 $n_cover
+    cell::fet pfet $x  0.84  0.15 1 25
+    set contacts [cell::fet pfet $x2 0.84 0.15 1 25]
+    set left  [column $x  -0.2]
+    set right [column $x2  0.2]
+    return [dict create a $left b $right \
+        contacts [list [expr {$x - 0.22}] {*}$contacts]]
+}
+
+# NAND2: NMOS in series, PMOS in parallel.  The output crosses the channel
+# in the middle column and drops to the end of the series stack below the
+# landings.
 proc gate::nand2 {x} {
     variable n_contact
     variable p_contact
     variable lower_y
-    set x2 [expr {$x + 0.44}]
-    set n1 [cell::fet nfet $x  0.50 0.15 1 50]
-    set n2 [cell::fet nfet $x2 0.50 0.15 1 50]
-    set p1 [cell::fet pfet $x  0.84 0.15 1 25]
-    set p2 [cell::fet pfet $x2 0.84 0.15 1 25]
-    set left  [column $x  -0.2]
-    set right [column $x2  0.2]
-    to_gnd [lindex $n1 0]
-    to_vdd [lindex $p1 0]
-    to_vdd [lindex $p2 1]
-    set out [lindex $p1 1]
-    set end [lindex $n2 1]
+    set group [pair $x 0.50 50]
+    lassign [dict get $group contacts] c0 out end
+    to_gnd $c0
+    to_vdd $c0
+    to_vdd $end
     cell::li_wire $out $p_contact $out $lower_y $end $lower_y $end $n_contact
-    return [dict create a $left b $right out $out end $end]
+    dict set group out $out
+    dict set group end $end
+    return $group
 }
 
 # NOR2: NMOS in parallel, PMOS in series.  The output rises in the middle
@@ -81,23 +91,18 @@ proc gate::nor2 {x {mirrored 0}} {
     variable n_contact
     variable p_contact
     variable upper_y
-    set x2 [expr {$x + 0.44}]
-    set n1 [cell::fet nfet $x  0.52 0.15 1 80]
-    set n2 [cell::fet nfet $x2 0.52 0.15 1 80]
-    set p1 [cell::fet pfet $x  0.84 0.15 1 25]
-    set p2 [cell::fet pfet $x2 0.84 0.15 1 25]
-    set left  [column $x  -0.2]
-    set right [column $x2  0.2]
-    to_gnd [lindex $n1 0]
-    to_gnd [lindex $n2 1]
+    set group [pair $x 0.52 80]
+    lassign [dict get $group contacts] c0 out c2
+    to_gnd $c0
+    to_gnd $c2
     if {$mirrored} {
-        to_vdd [lindex $p1 0]
-        set end [lindex $p2 1]
+        to_vdd $c0
+        set end $c2
     } else {
-        to_vdd [lindex $p2 1]
-        set end [lindex $p1 0]
+        to_vdd $c2
+        set end $c0
     }
-    set out [lindex $n1 1]
     cell::li_wire $out $n_contact $out $upper_y $end $upper_y $end $p_contact
-    return [dict create a $left b $right out $out]
+    dict set group out $out
+    return $group
 }

@@ -49,7 +49,7 @@ of the specification and are copied unchanged from the lock.
 ## 4 Tools
 
 Magic, Netgen, ngspice, KLayout and `signoff` must be on PATH. `.ci/run`
-installs make, rsync and python3-venv from Debian, and pytest from PyPI
+installs make and python3-venv from Debian, and pytest from PyPI
 into build/venv.
 
 ## 5 Layout
