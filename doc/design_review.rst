@@ -175,7 +175,7 @@ below. Section numbers in the fix column refer to the architecture.
      - The kit assembly is a comparison, not a target. dlyel_1 has 14
        sites, and canaries are kept off the first and last rows (Section
        1).
-     - The width_um figure of each cell in the signoff run against its
+     - The width of each cell in the signoff run against its
        budget, reported in the datasheets. Available now for errcol4_1 and
        errhold_lat_1 only, against 12 and 20 sites. The canaries are not
        drawn yet, and their part is listed in signoff/pending as
@@ -218,9 +218,12 @@ part of the margin bench, and it is not built yet because no slice exists.
 ========================
 
 At this stage only the cell template and the cells errcol4_1 and errhold_lat_1
-are built. The signoff command judges them with its drc, abutment, lvs,
-pex, lef and original checks. Of what these report, only the width_um figures
-bear on a finding (R12). The benches, the characteriser, the block and the
-fault patches do not exist yet, so no other finding has a covering test. Each
-test is added with the part that it guards, and its row in signoff/pending is
-removed once that test runs in CI and passes.
+are built. The signoff command judges them with its drc, abutment, lvs, pex,
+lef and original checks, which all passed in ``bash .ci/run`` at commit
+4a28b04. Of what these report, only the cell widths bear on a finding (R12).
+errcol4_1 is 10 sites wide against its budget of 12, and errhold_lat_1 is 16
+sites wide against 20, as the LEF SIZE that the lef check holds to the layout
+gives them. The benches, the characteriser, the block and the fault patches do
+not exist yet, so no other finding has a covering test. Each test is added
+with the part that it guards, and its row in signoff/pending is removed once
+that test runs in CI and passes.

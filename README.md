@@ -9,13 +9,20 @@ multi-project shuttle.
 
 ## 1 Cells
 
-The cells drawn so far are listed below. Every cell is 2.72 um high on the
-0.46 um unithd site, with met1 rails, li1 pins and no taps.
+The cells drawn so far are listed below with their width and area beside the
+kit cell of the same function. Every cell is 2.72 um high on the 0.46 um
+unithd site, with met1 rails, li1 pins and no taps. The widths are the LEF
+SIZE and the areas the figure CELL.area_um2, both from `bash .ci/run` at
+commit 4a28b04, in which signoff's drc, abutment, lvs, pex, lef and original
+checks passed for both cells.
 
-| Cell | Function | Pins | Width (sites) | Budget (sites) |
-|---|---|---|---|---|
-| errcol4_1 | X = A or B or C or D, two NOR2 into a NAND2 | A B C D X | 10 | 12 |
-| errhold_lat_1 | Q = D while GATE is high, held while GATE is low | D GATE Q | 16 | 20 |
+| Cell | Function | Pins | Width (sites) | Budget (sites) | Area (um2) | Kit cell (um2) |
+|---|---|---|---|---|---|---|
+| errcol4_1 | X = A or B or C or D, two NOR2 into a NAND2 | A B C D X | 10 | 12 | 12.51 | or4_1, 7.51 |
+| errhold_lat_1 | Q = D while GATE is high, held while GATE is low | D GATE Q | 16 | 20 | 20.02 | dlxtp_1, 15.01 |
+
+errhold_lat_1 is a gated latch of four NAND2 gates with an output inverter.
+Its timing, like that of errcol4_1, is not characterised yet.
 
 The conventional and soft-edge canaries, their delay cells, drive-2 versions
 and the adder block are not built yet. signoff/pending lists each of them.
