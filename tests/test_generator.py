@@ -46,6 +46,9 @@ def written(out):
     ("missing_width",  'wrong # args: should be "fet type x w'),
     ("narrow_device",  "w = 0.415 is below the 0.42 um minimum"),
     ("no_pins",        "cell no_pins has no signal pins"),
+    ("diagonal_strap", "strap on li from (0.40, 0.50) to (0.80, 0.90) is not Manhattan"),
+    ("one_point_strap", "strap on li needs at least two x y points"),
+    ("inout_pin",      "pin A: direction must be one of input output, got 'inout'"),
 ])
 def test_bad_generator_fails_and_writes_no_layout(tmp_path, case, message):
     result = build(case, tmp_path, CASES / f"{case}.tcl")

@@ -10,7 +10,8 @@ namespace eval cell {
     variable width     0
     variable count     0
     variable pins      {}
-    namespace export begin frame fet polycon strap li_wire poly_wire m1_wire via_li_m1 pin rect finish diff_span
+    variable serial    0
+    namespace export begin fet polycon li_wire poly_wire m1_wire via_li_m1 pin rect finish
 
     # device rows
     variable ndiff_bottom  0.235
@@ -190,7 +191,7 @@ proc cell::fet {type x w {l 0.15} {nf 1} {cover 100}} {
     variable devices
     variable ndiff_bottom
     variable pdiff_top
-    variable name
+    variable serial
 
     if {![dict exists $devices $type]} {
         error "unknown device '$type', expected one of [dict keys $devices]"
@@ -209,7 +210,7 @@ proc cell::fet {type x w {l 0.15} {nf 1} {cover 100}} {
     set generator [dict get $devices $type]
 
     box values 0 0 0 0
-    set instance [format "%s_%d" $type [incr cell::serial]]
+    set instance [format "%s_%d" $type [incr serial]]
     magic::gencell sky130::$generator $instance \
         w $w l $l nf $nf m 1 guard 0 topc 0 botc 0 \
         viasrc 0 viadrn 0 viagate 0 full_metal 0 diffcov $cover
@@ -237,17 +238,6 @@ proc cell::fet {type x w {l 0.15} {nf 1} {cover 100}} {
     }
     return $contacts
 }
-set cell::serial 0
-
-# y extent of a device's diffusion
-proc cell::diff_span {type w} {
-    variable ndiff_bottom
-    variable pdiff_top
-    if {$type eq "nfet"} {
-        return [list $ndiff_bottom [expr {$ndiff_bottom + $w}]]
-    }
-    return [list [expr {$pdiff_top - $w}] $pdiff_top]
-}
 
 #------------------------------------------------------------------------------
 # Wiring
@@ -266,14 +256,14 @@ proc cell::polycon {x y} {
 # Manhattan wire of a given width through a list of points.
 proc cell::strap {layer width args} {
     if {[llength $args] < 4 || [llength $args] % 2} {
-        error "wire on $layer needs at least two x y points"
+        error "strap on $layer needs at least two x y points"
     }
     set half [expr {$width / 2.0}]
     set x0 [lindex $args 0]
     set y0 [lindex $args 1]
     foreach {x y} [lrange $args 2 end] {
         if {$x != $x0 && $y != $y0} {
-            error "wire on $layer from ($x0, $y0) to ($x, $y) is not Manhattan"
+            error "strap on $layer from ($x0, $y0) to ($x, $y) is not Manhattan"
         }
         rect $layer [expr {min($x0, $x) - $half}] [expr {min($y0, $y) - $half}] \
                     [expr {max($x0, $x) + $half}] [expr {max($y0, $y) + $half}]
@@ -312,7 +302,6 @@ proc cell::m1_wire {args} {
 # failed generator leaves nothing behind.
 proc cell::finish {outdir} {
     variable name
-    variable width
     variable pins
 
     if {![llength $pins]} {
