@@ -10,7 +10,6 @@ BUILD   := build
 STEP    := .ci/step
 
 GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
-LEF     := $(CELLS:%=lef/%.lef)
 
 .PHONY: all cells lef extract signoff test ci pending kit clean
 

@@ -56,14 +56,14 @@ proc gate::inverter {x} {
 # and the three contact columns.
 proc gate::pair {x n_w n_cover} {
     set x2 [expr {$x + 0.44}]
-    cell::fet nfet $x  $n_w  0.15 1 $n_cover
-    cell::fet nfet $x2 $n_w  0.15 1 $n_cover
-    cell::fet pfet $x  0.84  0.15 1 25
-    set contacts [cell::fet pfet $x2 0.84 0.15 1 25]
+    set first [cell::fet nfet $x  $n_w 0.15 1 $n_cover]
+    cell::fet nfet $x2 $n_w 0.15 1 $n_cover
+    cell::fet pfet $x  0.84 0.15 1 25
+    set second [cell::fet pfet $x2 0.84 0.15 1 25]
     set left  [column $x  -0.2]
     set right [column $x2  0.2]
     return [dict create a $left b $right \
-        contacts [list [expr {$x - 0.22}] {*}$contacts]]
+        contacts [list [lindex $first 0] {*}$second]]
 }
 
 # NAND2: NMOS in series, PMOS in parallel.  The output crosses the channel
