@@ -4,16 +4,31 @@
 
 PDK     ?= sky130A
 CELLS   := errcol4_1 errhold_lat_1
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+NPROC   := $(shell nproc)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD   := build
 STEP    := .ci/step
 
 GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
+NETLIST := $(CELLS:%=$(BUILD)/extracted/%.spice)
 
-.PHONY: all cells lef extract signoff test ci pending kit clean
+# cells with setup and hold, which take a constraint family
+LATCHES := errhold_lat_1
 
-all: cells lef
+CHAR    := char/char.tcl char/corners.tcl char/logic.tcl char/deck.tcl \
+           char/search.tcl char/ngspice.tcl
+RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/char/$(corner)/%.delay) \
+                                       $(LATCHES:%=$(BUILD)/char/$(corner)/%.constraint))
+LIBS    := $(CORNERS:%=$(BUILD)/lib/canary_%.lib)
+MODELS  := $(CELLS:%=$(BUILD)/verilog/%.v)
+TYPICAL := $(BUILD)/lib/canary_tt_025C_1v80.lib
+
+.PHONY: all cells lef extract char lib verilog views datasheets signoff test \
+        ci pending kit clean
+
+all: cells lef views
 
 #------------------------------------------------------------------------------
 # Cells
@@ -41,8 +56,53 @@ lef: cells
 	@mkdir -p lef
 	for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef lef/$$cell.lef; done
 
-extract: cells
+extract: $(NETLIST)
+
+$(NETLIST) &: $(GDS)
 	signoff extract signoff/cells.toml
+
+#------------------------------------------------------------------------------
+# Characterisation and views
+#------------------------------------------------------------------------------
+
+# One ngspice process for each cell, corner and arc family, as many at once
+# as there are cores.
+char: $(NETLIST)
+	$(MAKE) --no-print-directory -j$(NPROC) $(RESULTS)
+	tclsh char/summary.tcl $(RESULTS)
+
+$(BUILD)/char/%.delay: $(BUILD)/extracted/$$(*F).spice char/cells/$$(*F).tcl $(CHAR)
+	@mkdir -p $(@D)
+	tclsh char/char.tcl $(*F) $(*D) delay $< $@
+
+$(BUILD)/char/%.constraint: $(BUILD)/extracted/$$(*F).spice char/cells/$$(*F).tcl $(CHAR)
+	@mkdir -p $(@D)
+	tclsh char/char.tcl $(*F) $(*D) constraint $< $@
+
+lib: $(LIBS)
+
+$(BUILD)/lib/canary_%.lib: char/liberty.tcl $(RESULTS)
+	tclsh char/liberty.tcl $* $(BUILD)/char/$* $(BUILD)/lef $@ $(CELLS)
+
+verilog: $(MODELS)
+
+$(BUILD)/verilog/%.v: $(TYPICAL) char/templates/%.v char/verilog.tcl char/libread.tcl
+	@mkdir -p $(@D)
+	tclsh char/verilog.tcl $(TYPICAL) $* char/templates/$*.v $@
+
+# committed views from the built ones
+views: lib verilog
+	@mkdir -p lib verilog
+	for corner in $(CORNERS); do cp $(BUILD)/lib/canary_$$corner.lib lib/; done
+	for cell in $(CELLS); do cp $(BUILD)/verilog/$$cell.v verilog/; done
+
+# Datasheets are made from the committed Liberty files and name their
+# commit, so lib/ must be committed first.
+datasheets:
+	@mkdir -p doc/cells
+	for cell in $(CELLS); do \
+	    tclsh char/datasheet.tcl $$cell char/templates/$$cell.rst lib doc/cells/$$cell.rst || exit 1; \
+	done
 
 #------------------------------------------------------------------------------
 # Checks
@@ -63,7 +123,9 @@ pending:
 ci: kit
 	@[ -n "$$CI_STEPS_STARTED" ] || rm -f $(BUILD)/ci/times
 	$(STEP) cells    $(MAKE) cells
-	$(STEP) extract  signoff extract signoff/cells.toml
+	$(STEP) extract  $(MAKE) extract
+	$(STEP) char     $(MAKE) char
+	$(STEP) views    $(MAKE) lib verilog
 	$(STEP) signoff  signoff run signoff/cells.toml
 	$(STEP) pytest   python3 -m pytest -q tests
 	@$(STEP) total

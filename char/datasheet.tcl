@@ -1,0 +1,438 @@
+#------------------------------------------------------------------------------
+# datasheet.tcl   Cell datasheets from the Liberty files
+#------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] libread.tcl]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+set corners {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
+set slew    0.05
+set load    0.005
+set usage   "usage: tclsh char/datasheet.tcl CELL TEMPLATE LIBDIR OUT"
+
+#------------------------------------------------------------------------------
+# Helpers
+#------------------------------------------------------------------------------
+
+proc shown {path} {
+    global root
+    set full [file normalize $path]
+    if {$full eq $root} {
+        return .
+    }
+    if {[string first $root/ $full] == 0} {
+        return [string range $full [string length $root/] end]
+    }
+    return [file tail $full]
+}
+
+proc slurp {path what} {
+    if {![file isfile $path]} {
+        error "no $what $path"
+    }
+    set channel [open $path r]
+    set content [read $channel]
+    close $channel
+    return $content
+}
+
+proc number {format value} {
+    set text [format $format $value]
+    if {[regexp {^-0\.?0*$} $text]} {
+        set text [string range $text 1 end]
+    }
+    return $text
+}
+
+# commit of a clean Liberty folder
+proc commit {libdir} {
+    if {[catch {exec git -C $libdir status --porcelain -- . 2>@1} changes]} {
+        error "git status failed in [shown $libdir]: $changes"
+    }
+    if {$changes ne ""} {
+        error "[shown $libdir] has uncommitted changes, so no commit names its Liberty files:\n$changes"
+    }
+    if {[catch {exec git -C $libdir log -1 --format=%h -- . 2>@1} hash]} {
+        error "git log failed in [shown $libdir]: $hash"
+    }
+    if {$hash eq ""} {
+        error "no commit holds the Liberty files in [shown $libdir]"
+    }
+    return $hash
+}
+
+#------------------------------------------------------------------------------
+# Figures
+#------------------------------------------------------------------------------
+
+# nearest entry for ours, bilinear for the kit
+proc lookup {side table x {y ""}} {
+    if {$side eq "ours"} {
+        return [liberty::nearest $table $x $y]
+    }
+    return [liberty::interpolate $table $x $y]
+}
+
+proc arc_of {pin related type} {
+    foreach arc [liberty::timings $pin] {
+        if {[dict get $arc related_pin] eq $related && [dict get $arc timing_type] eq $type} {
+            return [dict get $arc group]
+        }
+    }
+    return ""
+}
+
+proc power_of {pin related} {
+    foreach group [liberty::groups $pin internal_power] {
+        if {[liberty::attribute $group related_pin ""] eq $related} {
+            return $group
+        }
+    }
+    return ""
+}
+
+proc edge_of {related type} {
+    switch -glob -- $type {
+        *rising*  { return "$related (rising edge)" }
+        *falling* { return "$related (falling edge)" }
+    }
+    return $related
+}
+
+# rows of label, unit, figure kind and arguments
+proc rows {cell} {
+    set rows {}
+    lappend rows {Area um2 area}
+    lappend rows {"Cell leakage" nW leakage}
+
+    foreach name [liberty::pins $cell] {
+        if {[liberty::attribute [liberty::pin $cell $name] direction] eq "input"} {
+            lappend rows [list "Capacitance of $name" fF capacitance $name]
+        }
+    }
+
+    foreach name [liberty::pins $cell] {
+        foreach arc [liberty::timings [liberty::pin $cell $name]] {
+            set related [dict get $arc related_pin]
+            set type    [dict get $arc timing_type]
+            if {$type ni {combinational rising_edge falling_edge}} {
+                continue
+            }
+            set from [edge_of $related $type]
+            foreach {label table edge} {
+                "Delay"       cell_rise       rise
+                "Delay"       cell_fall       fall
+                "Output slew" rise_transition rise
+                "Output slew" fall_transition fall
+            } {
+                lappend rows [list "$label $from to $name, $edge" ns delay $name $related $type $table]
+            }
+        }
+    }
+
+    foreach name [liberty::pins $cell] {
+        foreach group [liberty::groups [liberty::pin $cell $name] internal_power] {
+            set related [liberty::attribute $group related_pin ""]
+            if {$related eq ""} {
+                continue
+            }
+            foreach table {rise_power fall_power} edge {rise fall} {
+                lappend rows [list "Internal energy $related to $name, $edge" fJ energy $name $related $table]
+            }
+        }
+    }
+
+    foreach name [liberty::pins $cell] {
+        foreach arc [liberty::timings [liberty::pin $cell $name]] {
+            set related [dict get $arc related_pin]
+            set type    [dict get $arc timing_type]
+            if {![regexp {^(setup|hold)_} $type -> check]} {
+                continue
+            }
+            set to [edge_of $related $type]
+            foreach table {rise_constraint fall_constraint} edge {rise fall} {
+                lappend rows [list "[string totitle $check] of $name to $to, $edge" ns constraint $name $related $type $table]
+            }
+        }
+    }
+    return $rows
+}
+
+# one figure, empty where the cell lacks it
+proc figure {side library cell kind args} {
+    global slew load
+
+    switch -- $kind {
+        area {
+            return [number %.3f [liberty::attribute $cell area]]
+        }
+        leakage {
+            set leakage [liberty::attribute $cell cell_leakage_power]
+            return [number %.4g [expr {$leakage * [liberty::scale $library leakage]}]]
+        }
+    }
+
+    set name [lindex $args 0]
+    if {$name ni [liberty::pins $cell]} {
+        return ""
+    }
+    set pin [liberty::pin $cell $name]
+
+    switch -- $kind {
+        capacitance {
+            set capacitance [liberty::attribute $pin capacitance]
+            return [number %.2f [expr {$capacitance * [liberty::scale $library capacitance] * 1000}]]
+        }
+        delay - constraint {
+            lassign $args name related type table
+            set timing [arc_of $pin $related $type]
+            if {$timing eq ""} {
+                return ""
+            }
+            set y [expr {$kind eq "delay" ? $load : $slew}]
+            set value [lookup $side [liberty::table $timing $table] $slew $y]
+            return [number %.3f [expr {$value * [liberty::scale $library time]}]]
+        }
+        energy {
+            lassign $args name related table
+            set group [power_of $pin $related]
+            if {$group eq ""} {
+                return ""
+            }
+            set femtojoule [expr {[liberty::scale $library capacitance] \
+                * [liberty::scale $library voltage] ** 2 * 1000}]
+            set value [lookup $side [liberty::table $group $table] $slew $load]
+            return [number %.2f [expr {$value * $femtojoule}]]
+        }
+    }
+    error "unknown figure '$kind'"
+}
+
+#------------------------------------------------------------------------------
+# Tables
+#------------------------------------------------------------------------------
+
+proc list_table {widths header rows} {
+    set text ".. list-table::\n   :header-rows: 1\n   :widths: $widths\n\n"
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach item $row {
+            set lead [expr {$first ? "   * -" : "     -"}]
+            append text [string trimright "$lead $item"] "\n"
+            set first 0
+        }
+    }
+    return [string trimright $text]
+}
+
+proc pin_table {library cell} {
+    global corners
+    set rows {}
+    foreach name [liberty::pins $cell] {
+        set pin         [liberty::pin $cell $name]
+        set direction   [liberty::attribute $pin direction]
+        set capacitance ""
+        set function    ""
+        if {[liberty::has $pin capacitance]} {
+            set capacitance [number %.2f [expr {[liberty::attribute $pin capacitance] \
+                * [liberty::scale $library capacitance] * 1000}]]
+        }
+        if {$direction eq "output"} {
+            set function "``[liberty::attribute $pin function]``"
+        }
+        lappend rows [list $name $direction $capacitance $function]
+    }
+    return [list_table "15 15 30 40" \
+        [list Pin Direction "Capacitance at [lindex $corners 0] (fF)" Function] $rows]
+}
+
+proc figure_section {number ours kits cell kit} {
+    global corners slew load
+    set text "The $cell figures are the table entries nearest to an input slew of\
+        $slew ns and a load of $load pF, with no interpolation. The $kit\
+        figures are interpolated bilinearly in the kit's tables at exactly\
+        $slew ns and $load pF. Setup and hold are read in the same way at\
+        $slew ns on both pins, and internal energy is that of one output\
+        transition at the lookup point."
+    set text [wrap $text]
+
+    set rows [rows [liberty::cell [lindex $ours 0] $cell]]
+    set index 0
+    foreach corner $corners library $ours kitLibrary $kits {
+        incr index
+        set ourCell [liberty::cell $library $cell]
+        set kitCell [liberty::cell $kitLibrary $kit]
+        set title "$number.$index $corner"
+        append text "\n\n$title\n[string repeat - [string length $title]]\n\n"
+        append text [wrap "The figures of $cell and $kit at $corner are listed in the table below."]
+        append text "\n\n"
+
+        set body {}
+        foreach row $rows {
+            set figure [lrange $row 2 end]
+            set mine   [figure ours $library $ourCell {*}$figure]
+            set theirs [figure kit $kitLibrary $kitCell {*}$figure]
+            lassign $row label unit
+            if {$mine eq ""} {
+                error "no figure '$label' for $cell at $corner"
+            }
+            if {$theirs eq ""} {
+                set theirs n/a
+            }
+            lappend body [list $label $unit $mine $theirs]
+        }
+        append text [list_table "46 10 22 22" [list Figure Unit $cell $kit] $body]
+    }
+    return $text
+}
+
+# Inline literals are kept whole, so that none spans two lines.
+proc wrap {text {width 75}} {
+    set lines {}
+    set line  ""
+    foreach word [regexp -all -inline {``[^`]*``\S*|\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > $width} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " $word"
+        }
+    }
+    lappend lines $line
+    return [join $lines \n]
+}
+
+#------------------------------------------------------------------------------
+# Template
+#------------------------------------------------------------------------------
+
+# kit cell, lines and figure section number
+proc read_template {path} {
+    set lines [split [slurp $path template] \n]
+
+    set kits [lsearch -all -regexp $lines {^\.\. kit:}]
+    if {[llength $kits] != 1} {
+        error "template [shown $path] needs exactly one line '.. kit: NAME', has [llength $kits]"
+    }
+    set kitLine [lindex $lines [lindex $kits 0]]
+    if {![regexp {^\.\. kit:\s*(\S+)\s*$} $kitLine -> kit]} {
+        error "template [shown $path]: cannot read the kit cell from '$kitLine'"
+    }
+    set lines [lreplace $lines [lindex $kits 0] [lindex $kits 0]]
+    while {[llength $lines] > 0 && [string trim [lindex $lines 0]] eq ""} {
+        set lines [lrange $lines 1 end]
+    }
+
+    foreach {match key} [regexp -all -inline {@(\w*)@} [join $lines \n]] {
+        if {$key ni {PINS FIGURES RUN}} {
+            error "template [shown $path]: unknown placeholder $match"
+        }
+    }
+    foreach key {PINS FIGURES RUN} {
+        set found [lsearch -all -regexp $lines "^\\s*@$key@\\s*\$"]
+        set count [regexp -all "@$key@" [join $lines \n]]
+        if {[llength $found] != 1 || $count != 1} {
+            error "template [shown $path] needs @$key@ once on a line of its own"
+        }
+    }
+
+    # number of the section that holds the figures
+    set number ""
+    set previous ""
+    foreach line $lines {
+        if {[regexp {^=+$} $line] && [regexp {^(\d+)\s+\S} $previous -> found]} {
+            set number $found
+        }
+        if {[string trim $line] eq "@FIGURES@"} {
+            break
+        }
+        set previous $line
+    }
+    if {$number eq ""} {
+        error "template [shown $path]: @FIGURES@ is under no numbered section"
+    }
+    return [list $kit $number $lines]
+}
+
+#------------------------------------------------------------------------------
+# Main
+#------------------------------------------------------------------------------
+
+proc main {arguments} {
+    global usage corners env
+    if {[llength $arguments] != 4} {
+        error $usage
+    }
+    lassign $arguments cell templatePath libdir out
+
+    lassign [read_template $templatePath] kit number lines
+
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set; it must name the folder that holds sky130A"
+    }
+    set kitDirectory [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
+
+    if {![file isdirectory $libdir]} {
+        error "no Liberty folder $libdir"
+    }
+    set hash [commit $libdir]
+
+    # libraries
+    set ours {}
+    set kits {}
+    foreach corner $corners {
+        set path    [file join $libdir canary_$corner.lib]
+        set library [liberty::read $path]
+        if {[liberty::name $library] ne "canary_$corner"} {
+            error "$path holds library '[liberty::name $library]', not canary_$corner"
+        }
+        liberty::cell $library $cell
+        lappend ours $library
+
+        set kitPath [file join $kitDirectory sky130_fd_sc_hd__$corner.lib]
+        if {![file isfile $kitPath]} {
+            error "no kit Liberty file for $corner under PDK_ROOT ($kitPath)"
+        }
+        lappend kits [liberty::read_cell $kitPath $kit]
+    }
+
+    # placeholders
+    set tt [lindex $ours 0]
+    set filled [dict create \
+        PINS    [pin_table $tt [liberty::cell $tt $cell]] \
+        FIGURES [figure_section $number $ours $kits $cell $kit] \
+        RUN     [wrap "The figures of $cell were taken from the Liberty files\
+            that ``make char`` wrote to [shown $libdir]/ and that commit $hash\
+            holds, and this page was written from them by ``make datasheets``."]]
+    set body {}
+    foreach line $lines {
+        if {[regexp {^\s*@(\w+)@\s*$} $line -> key]} {
+            lappend body [dict get $filled $key]
+        } else {
+            lappend body $line
+        }
+    }
+
+    set header ".. Generated by make datasheets (char/datasheet.tcl) from [shown $libdir]/canary_*.lib"
+    append header " and [shown $templatePath]; do not edit.\n\n"
+
+    file mkdir [file dirname $out]
+    set temporary $out.[pid].tmp
+    if {[catch {
+        set channel [open $temporary w]
+        puts -nonewline $channel $header[join $body \n]
+        close $channel
+        file rename -force $temporary $out
+    } message]} {
+        file delete $temporary
+        error $message
+    }
+}
+
+if {[catch {main $argv} message]} {
+    puts stderr "datasheet.tcl: $message"
+    exit 1
+}

@@ -22,7 +22,8 @@ checks passed for both cells.
 | errhold_lat_1 | Q = D while GATE is high, held while GATE is low | D GATE Q | 16 | 20 | 20.02 | dlxtp_1, 15.01 |
 
 errhold_lat_1 is a gated latch of four NAND2 gates with an output inverter.
-Its timing, like that of errcol4_1, is not characterised yet.
+Both cells are characterised at the three corners of the block, and their
+datasheets are doc/cells/errcol4_1.rst and doc/cells/errhold_lat_1.rst.
 
 The conventional and soft-edge canaries, their delay cells, drive-2 versions
 and the adder block are not built yet. signoff/pending lists each of them.
@@ -35,12 +36,20 @@ sky130A, two commands are needed. The first builds every cell and its views
 
     make
 
-The second is the test command, which runs what CI runs:
+The first command also characterises the cells and writes the Liberty files
+under lib/ and the Verilog models under verilog/. The second is the test
+command, which runs what CI runs:
 
     make ci
 
-It rebuilds the cells from source, extracts them, runs the sign-off, runs the
-project's own tests and prints signoff/pending.
+It rebuilds the cells from source, extracts and characterises them, writes
+the Liberty and Verilog views under build/, runs the sign-off, runs the
+project's own tests and prints signoff/pending. The sign-off holds the
+committed LEF, Liberty and Verilog files equal to the ones just rebuilt.
+
+After a change to lib/, the datasheets are written again from the committed
+Liberty files with `make datasheets`, which needs lib/ to be committed
+first because each datasheet names the commit of its figures.
 
 ## 3 Sign-off
 
@@ -53,18 +62,65 @@ or not built yet.
 signoff/cells.limits.toml and signoff/adder.limits.toml are the locked part
 of the specification and are copied unchanged from the lock.
 
-## 4 Tools
+## 4 Characterisation
 
-Magic, Netgen, ngspice, KLayout and `signoff` must be on PATH. `.ci/run`
-installs make and python3-venv from Debian, and pytest from PyPI
-into build/venv.
+The characteriser in char/ is Tcl that writes ngspice decks and reads their
+measurements. It simulates the netlist that `signoff extract` writes, with
+the kit's models from libs.tech/combined/sky130.lib.spice at the section of
+the corner, and runs one ngspice process for each cell, corner and arc
+family, as many at once as there are cores. Each process has its own run
+folder under build/char and one thread, so the results do not depend on the
+number of cores. `make char` prints the count of transients and the CPU time
+of all processes.
 
-## 5 Layout
+The corners and the table grid are listed below.
+
+| Corner | Section | VDD (V) | Temperature (C) |
+|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 | 25 |
+| ss_100C_1v60 | ss | 1.60 | 100 |
+| ff_n40C_1v95 | ff | 1.95 | -40 |
+
+Delay and slew tables are 5 by 5, at input slews of 0.01, 0.05, 0.15, 0.5
+and 1.5 ns and loads of 0.0005, 0.002, 0.006, 0.02 and 0.06 pF. Inputs are
+straight ramps whose 20% to 80% time is the slew. Delay is taken from 50% to
+50% and slew from 20% to 80%. Every point of every arc is a copy of the cell
+in one transient of the delay family, which also gives the internal energy
+(supply charge less leakage and, for a rising output, the load's CV2), the
+pin capacitance (charge over swing at 0.05 ns, with the pin toggled in a
+state that moves no output) and the leakage of every static state. An arc
+with side inputs takes, at each point, the slowest side state that lets the
+pin through.
+
+Setup and hold of a latch are 2 by 2 tables in clock and data slew (0.05
+and 0.5 ns), found to 1 ps by a search that starts at 0 ns, steps out until
+it brackets the limit and then takes secant steps, or halves the bracket
+while one end gives no measurement. Setup is the D arrival at which the D to
+Q delay has grown by 10%, and hold the earliest change after the closing
+edge that moves Q by less than 10% of the supply. The constraint family of a
+cell runs every search point of a transient at once, with `alter` on the
+data sources between transients, so the kit's models load once.
+
+max_capacitance is the largest characterised load, 0.06 pF, unless the
+slowest output slew of any arc reaches the 1.5 ns max_transition inside the
+table, in which case it is the load at which it does.
+
+## 5 Tools
+
+Magic, Netgen, ngspice, KLayout, Icarus Verilog and `signoff` must be on
+PATH. `.ci/run` installs make, python3-venv and tcl from Debian, and pytest
+and liberty-parser from PyPI into build/venv. The tests read the Liberty
+files with liberty-parser rather than with the characteriser's own reader.
+
+## 6 Layout
+
+The folders of the repository are listed below.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one folder per cell (CDL schematic and Magic Tcl generator), shared procedures in cells/lib |
-| lef/ | committed LEF views, rebuilt by `make` |
+| lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, rebuilt by `make` |
+| char/ | characteriser, its cell descriptions in char/cells, the Liberty, Verilog and datasheet writers, templates in char/templates |
 | signoff/ | configurations, locked limits, pending |
 | tests/ | pytest tests, tests/cases (inputs written here) |
-| doc/ | design review table |
+| doc/ | datasheets in doc/cells, design review table |
