@@ -531,6 +531,7 @@ proc char::main {argv} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {char::main $argv} message]} {
+        ngspice::stop
         puts stderr "char: $message"
         exit 1
     }

@@ -4,6 +4,7 @@
 
 namespace eval ngspice {
     variable marker 0
+    variable running [list]
 }
 
 # Start ngspice and read the deck. The kit's settings come first, because
@@ -22,6 +23,8 @@ proc ngspice::open {deck} {
         error "ngspice cannot start: $chan"
     }
     fconfigure $chan -buffering line -translation lf
+    variable running
+    lappend running $chan
     set sim [dict create chan $chan transients 0 log [list]]
     ngspice::command sim "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     ngspice::errors [ngspice::command sim "source [file normalize $deck]"]
@@ -112,6 +115,8 @@ proc ngspice::close {simvar} {
     upvar 1 $simvar sim
     set chan [dict get $sim chan]
     set cpu [ngspice::cpu [pid $chan]]
+    variable running
+    set running [lsearch -all -inline -exact -not $running $chan]
     puts $chan quit
     flush $chan
     while {[gets $chan line] >= 0} {}
@@ -130,4 +135,14 @@ proc ngspice::cpu {pid} {
     set fields [split [string range $stat [expr {[string last ) $stat] + 2}] end] " "]
     set ticks [expr {[lindex $fields 11] + [lindex $fields 12]}]
     return [expr {$ticks / 100.0}]
+}
+
+# after an error, so that no ngspice outlives its characteriser
+proc ngspice::stop {} {
+    variable running
+    foreach chan $running {
+        catch {puts $chan quit; flush $chan}
+        catch {::close $chan}
+    }
+    set running [list]
 }

@@ -129,7 +129,7 @@ proc search::step {search f} {
         }
     }
     if {[dict get $search count] >= $limit} {
-        error "the search took more than $limit transients"
+        error "the search did not converge in $limit transients"
     }
     dict set search x $next
     return $search

@@ -134,9 +134,14 @@ below. Section numbers in the fix column refer to the architecture.
        All points of a table run as copies in one short transient from
        ``.ic`` values, and the characteriser has a cap of 45 CPU-minutes
        (Section 7).
-     - The transient count and CPU time that the characteriser prints,
-       and the time of each step that CI prints. Not built yet. Listed in
-       signoff/pending as ``review:R8``.
+     - The transient count and CPU time that ``make char`` prints, and
+       the time of each step that CI prints. In ``bash .ci/run`` at commit
+       3bbd3f9, errcol4_1 and errhold_lat_1 at three corners took 50
+       transients and 5.85 CPU-minutes. Each constraint search took 12 to
+       15 transients rather than five or six, because the 10% criterion
+       changes from pass to no capture within a few picoseconds, so the
+       secant step only helps at the end. The estimate for all nine cells
+       is in section 4.
    * - R9
      - One slice of about 2,000 transistors, run 162 times, costs about
        224 CPU-minutes for the studies alone.
@@ -217,13 +222,53 @@ part of the margin bench, and it is not built yet because no slice exists.
 4 Coverage at this stage
 ========================
 
-At this stage only the cell template and the cells errcol4_1 and errhold_lat_1
-are built. The signoff command judges them with its drc, abutment, lvs, pex,
-lef and original checks, which all passed in ``bash .ci/run`` at commit
-4a28b04. Of what these report, only the cell widths bear on a finding (R12).
-errcol4_1 is 10 sites wide against its budget of 12, and errhold_lat_1 is 16
-sites wide against 20, as the LEF SIZE that the lef check holds to the layout
-gives them. The benches, the characteriser, the block and the fault patches do
-not exist yet, so no other finding has a covering test. Each test is added
-with the part that it guards, and its row in signoff/pending is removed once
-that test runs in CI and passes.
+At this stage the cell template, the cells errcol4_1 and errhold_lat_1 and the
+characteriser are built. The signoff command judges the two cells with its
+drc, abutment, lvs, pex, lef, original, liberty, logic, arcs and rebuilt
+checks, which all passed in ``bash .ci/run`` at commit 3bbd3f9. In that run
+the worst delay or slew error that the arcs check reported against its own
+ngspice run was 3.8% (1.8 ps), on the fall slew of errcol4_1 from B at
+ss_100C_1v60, 0.05 ns input slew and 0.5 fF load.
+
+Two findings bear on what is built. For R12, errcol4_1 is 10 sites wide
+against its budget of 12, and errhold_lat_1 is 16 sites wide against 20, as
+the LEF SIZE that the lef check holds to the layout gives them. For R8, the
+two cells took 5.85 CPU-minutes of characterisation in that run. The other
+seven cells are not built, so the cost of the whole library is an estimate
+from the measured processes. In that run a corner of errcol4_1 took 42 to 45
+CPU-s in one process, and a corner of errhold_lat_1 took 47 to 52 CPU-s in
+its delay family and 23 to 26 CPU-s in its constraint family of 13 to 16
+transients. Of each process, about 13 CPU-s go to reading and expanding the
+kit's models (7.1 s loading, 1.8 s parsing and 4.7 s expansion in a
+standalone run of the errhold_lat_1 delay deck). The estimate for a
+flip-flop scales the simulation time of the latch by about 56 devices
+against 18, with 70 copies in the delay family against 91, 16 searches in
+the constraint family, and a third family of the same cost for the figures
+of a prediction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Cells
+     - CPU-minutes for three corners
+     - Source
+   * - errcol4_1, errhold_lat_1
+     - 5.9
+     - measured
+   * - dlyel_1, ckdly_1
+     - 1.6
+     - estimate
+   * - five flip-flops (two canaries, two soft-edge canaries, soft-edge)
+     - 48
+     - estimate
+   * - all nine cells
+     - 56
+     - estimate, over the cap of 45
+
+The overrun is listed in signoff/pending as ``ci:characterisation``.
+
+The benches, the block and the fault patches do not exist yet, so no other
+finding has a covering test. Each test is added with the part that it guards,
+and its row in signoff/pending is removed once that test runs in CI and
+passes.

@@ -736,3 +736,19 @@ def test_bad_datasheet_input_fails_and_writes_nothing(tmp_path, case, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert not (tmp_path / "doc").exists()
+
+
+#------------------------------------------------------------------------------
+# Committed datasheets
+#------------------------------------------------------------------------------
+
+# A datasheet written again from the committed Liberty files must equal the
+# committed one, so that no page shows figures of an older characterisation.
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_committed_datasheet_is_current(cell, tmp_path):
+    out = tmp_path / f"{cell}.rst"
+    result = datasheet(cell, TEMPLATES / f"{cell}.rst", ROOT / "lib", out)
+    assert result.returncode == 0, result.stderr
+    committed = ROOT / "doc" / "cells" / f"{cell}.rst"
+    assert committed.is_file(), f"no datasheet {committed}"
+    assert out.read_text() == committed.read_text()

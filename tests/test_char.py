@@ -1,0 +1,779 @@
+#------------------------------------------------------------------------------
+# test_char.py   Characteriser searches, tables and failures
+#------------------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+from liberty.parser import parse_liberty
+
+ROOT    = pathlib.Path(__file__).resolve().parent.parent
+CHAR    = ROOT / "char"
+CASES   = ROOT / "tests" / "cases" / "char"
+CORNERS = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
+
+# table grid of the library (ns, pF)
+SLEWS       = [0.01, 0.05, 0.15, 0.5, 1.5]
+LOADS       = [0.0005, 0.002, 0.006, 0.02, 0.06]
+CONSTRAINTS = [0.05, 0.5]
+
+
+def tcl(script, *parts):
+    sources = "".join(f"source {{{CHAR / part}}}\n" for part in parts)
+    wrapped = sources + f"if {{[catch {{{script}}} message]}} {{ puts stderr $message; exit 1 }}\n"
+    return subprocess.run(["tclsh"], input=wrapped, capture_output=True, text=True, timeout=60)
+
+
+def tcl_value(script, *parts):
+    result = tcl(f"puts [{script}]", *parts)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.strip()
+
+
+def text(value):
+    return str(getattr(value, "value", value)).strip('"')
+
+
+def array(group, name):
+    return group.get_array(name).flatten().tolist()
+
+
+def committed(corner):
+    path = ROOT / "lib" / f"canary_{corner}.lib"
+    assert path.is_file(), f"no committed Liberty file {path}"
+    return parse_liberty(path.read_text())
+
+
+def kit_models():
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT must be set"
+    path = pathlib.Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert path.is_file(), f"no device models at {path}"
+    return path
+
+
+#------------------------------------------------------------------------------
+# Secant search on synthetic criteria
+#------------------------------------------------------------------------------
+
+# The criterion climbs from a plateau of -0.1 through zero at the root, and
+# from 15 ps below the root the cell fails to switch, as in a setup pushout.
+CRITERION = """
+proc criterion {root x} {
+    set cliff [expr {$root - 0.02}]
+    if {$x - $cliff <= 0.005} {
+        return fail
+    }
+    return [expr {-0.1 + 0.002 / ($x - $cliff)}]
+}
+
+proc run {root} {
+    set search [search::start 0.0 [criterion $root $search::reach]]
+    while {![search::done $search]} {
+        set search [search::step $search [criterion $root [dict get $search x]]]
+    }
+    return [list [search::result $search] [dict get $search low] [dict get $search count]]
+}
+"""
+
+
+def criterion(root, x):
+    cliff = root - 0.02
+    if x - cliff <= 0.005:
+        return "fail"
+    return -0.1 + 0.002 / (x - cliff)
+
+
+def passes(value):
+    return value != "fail" and value <= 0
+
+
+@pytest.mark.parametrize("root", [-0.9, -0.3, -0.0423, 0.0, 0.0175, 0.31, 0.87])
+def test_search_converges_to_the_root(root):
+    result, low, _ = map(float, tcl_value(f"{CRITERION}\nrun {root}", "search.tcl").split())
+    assert passes(criterion(root, result))
+    assert not passes(criterion(root, low))
+    assert 0 < result - low <= 0.001 * (1 + 1e-9)
+    assert root <= result <= root + 0.001 + 1e-12
+
+
+def test_search_limit_allows_exactly_the_needed_count():
+    setup = f"{CRITERION}\nset search::limit 1000\n"
+    count = int(tcl_value(f"{setup}lindex [run 0.31] 2", "search.tcl"))
+    assert count > 3
+
+    result = tcl(f"{CRITERION}\nset search::limit {count}\nputs [run 0.31]", "search.tcl")
+    assert result.returncode == 0, result.stderr
+
+    result = tcl(f"{CRITERION}\nset search::limit {count - 1}\nputs [run 0.31]", "search.tcl")
+    assert result.returncode != 0
+    assert f"the search did not converge in {count - 1} transients" in result.stderr
+
+
+@pytest.mark.parametrize("script, message", [
+    ("search::start 0.0 fail",  "no passing point at 1.0 ns"),
+    ("search::start 0.0 0.05",  "no passing point at 1.0 ns"),
+    ("search::start 0.0 abc",   'criterion "abc" is no number'),
+    ("search::step [search::start 0.0 -0.1] abc", 'criterion "abc" is no number'),
+    # a cell that never fails walks down to -reach and gives up there
+    ("set s [search::start 0.0 -0.1]\n"
+     "while {1} { set s [search::step $s -0.1] }", "no failing point within 1.0 ns"),
+])
+def test_search_without_bracket_fails(script, message):
+    result = tcl(script, "search.tcl")
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+#------------------------------------------------------------------------------
+# Pass criterion of one constraint point
+#------------------------------------------------------------------------------
+
+def criterion_of(entry, measures, vdd=1.8):
+    return tcl(f"puts [char::criterion {{{entry}}} {{{measures}}} {vdd}]", "char.tcl")
+
+
+@pytest.mark.parametrize("ratio, sign", [(1.099, -1), (1.101, 1)])
+def test_setup_pushout_limit(ratio, sign):
+    result = criterion_of("id 1 kind setup want 1 reference 0.2",
+                          f"f_1 1.8 m_1 {0.2 * ratio}")
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout) == pytest.approx(sign * 0.001, abs=1e-9)
+
+
+@pytest.mark.parametrize("held", [0, 1])
+@pytest.mark.parametrize("deviation, sign", [(0.099, -1), (0.101, 1)])
+def test_hold_deviation_limit(held, deviation, sign):
+    level = 1.8 * held
+    moved = level + (1 - 2 * held) * deviation * 1.8
+    result = criterion_of(f"id 1 kind hold want {held}", f"f_1 {level} m_1 {moved}")
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout) == pytest.approx(sign * 0.001, abs=1e-9)
+
+
+@pytest.mark.parametrize("entry, measures", [
+    ("id 1 kind setup want 1 reference 0.2", "f_1 0.2 m_1 0.2"),
+    ("id 1 kind hold want 0",                "f_1 1.7 m_1 0.0"),
+    ("id 1 kind hold want 1",                "f_1 1.8"),
+    ("id 1 kind setup want 0 reference 0.2", "f_1 0.0"),
+])
+def test_wrong_level_or_missing_measure_is_a_failure(entry, measures):
+    result = criterion_of(entry, measures)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "fail"
+
+
+def test_missing_final_level_is_an_error():
+    result = criterion_of("id 1 kind setup want 1 reference 0.2", "m_1 0.2")
+    assert result.returncode != 0
+    assert "measure f_1 gave no result" in result.stderr
+
+
+#------------------------------------------------------------------------------
+# Worst side state and max_capacitance
+#------------------------------------------------------------------------------
+
+SLOW = "{delay 2 slew 0.2 energy 6}"
+FAST = "{delay 1 slew 0.1 energy 5}"
+
+
+@pytest.mark.parametrize("candidates", [f"{FAST} {SLOW}", f"{SLOW} {FAST}"])
+def test_slowest_side_state_carries_its_figures(candidates):
+    picked = tcl_value(f"char::slowest [list {candidates}]", "char.tcl")
+    assert picked == "delay 2 slew 0.2 energy 6"
+
+
+def test_slowest_of_equals_is_the_first():
+    picked = tcl_value("char::slowest [list {delay 2 slew 0.3 energy 7} {delay 2 slew 0.2 energy 6}]",
+                       "char.tcl")
+    assert picked == "delay 2 slew 0.3 energy 7"
+
+
+def test_slowest_of_nothing_fails():
+    result = tcl("char::slowest {}", "char.tcl")
+    assert result.returncode != 0
+    assert "no side state to choose from" in result.stderr
+
+
+def slew_table(last, peak_row=2):
+    """5x5 slews that grow with load, largest in one row, ending at last."""
+    rows = []
+    for i in range(5):
+        scale = 1.0 if i == peak_row else 0.5
+        rows.append([0.1 * scale, 0.2 * scale, 0.4 * scale, 1.0 * scale, last * scale])
+    return rows
+
+
+def tcl_table(rows):
+    return "{" + " ".join("{" + " ".join(repr(value) for value in row) + "}" for row in rows) + "}"
+
+
+def max_capacitance(tables, limit=1.5):
+    loads = " ".join(map(str, LOADS))
+    return tcl(f"puts [writer::max_capacitance {{{loads}}} [list {' '.join(map(tcl_table, tables))}] {limit}]",
+               "liberty.tcl")
+
+
+@pytest.mark.parametrize("worst", ["rise", "fall"])
+def test_max_capacitance_takes_the_worse_table(worst):
+    high = slew_table(1.6, peak_row=3)
+    low  = slew_table(1.2)
+    tables = [high, low] if worst == "rise" else [low, high]
+    result = max_capacitance(tables)
+    assert result.returncode == 0, result.stderr
+
+    # hand calculation: 1.5 ns lies 0.5 / 0.6 of the way from 1.0 to 1.6 ns
+    expected = 0.02 + (0.06 - 0.02) * (1.5 - 1.0) / (1.6 - 1.0)
+    assert float(result.stdout) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("last, expected", [
+    (1.5, 0.06),
+    # hand calculation: 1e-6 ns past the limit over a 0.5 ns segment
+    (1.5 + 1e-6, 0.02 + 0.04 * 0.5 / (0.5 + 1e-6)),
+])
+def test_max_capacitance_at_the_table_end(last, expected):
+    result = max_capacitance([slew_table(last), slew_table(1.0)])
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout) == pytest.approx(expected, rel=1e-12)
+    if last > 1.5:
+        assert float(result.stdout) < 0.06
+
+
+def test_max_capacitance_over_the_limit_at_the_first_load_fails():
+    table = [[1.6, 1.7, 1.8, 1.9, 2.0]] * 5
+    result = max_capacitance([slew_table(1.0), table])
+    assert result.returncode != 0
+    assert "exceeds 1.5 ns at the smallest load" in result.stderr
+
+
+#------------------------------------------------------------------------------
+# Reading ngspice replies
+#------------------------------------------------------------------------------
+
+MEASURED = "d_1_1               =  6.511299e-11 targ=  1.651130e-10 trig=  1.000000e-10"
+MISSED   = ["Error: measure  m_2  trig(TARG) : out of interval",
+            " .meas tran m_2 trig v(n_2_d) val=0.9 rise=1 targ v(n_2_q) val=0.9 rise=1 failed!"]
+FINAL    = "f_2                 =  1.799969e+00"
+
+
+def tcl_list(lines):
+    return "[list " + " ".join("{" + line + "}" for line in lines) + "]"
+
+
+def test_measures_are_read():
+    value = tcl_value(f"ngspice::measures {tcl_list(['ngspice 12 -> tran 50p 10n', MEASURED, FINAL])}",
+                      "ngspice.tcl")
+    assert value == "d_1_1 6.511299e-11 f_2 1.799969e+00"
+
+
+def test_garbled_measure_fails():
+    result = tcl(f"ngspice::measures {tcl_list(['d_1_1 = 1.2.3e-10'])}", "ngspice.tcl")
+    assert result.returncode != 0
+    assert "garbled result line: d_1_1 = 1.2.3e-10" in result.stderr
+
+
+def test_error_line_fails():
+    result = tcl(f"ngspice::errors {tcl_list([MEASURED, 'Error: no such vector n_1_y'])}", "ngspice.tcl")
+    assert result.returncode != 0
+    assert "Error: no such vector n_1_y" in result.stderr
+
+
+def fake_tran(lines, missing):
+    # the reply stands in for ngspice, so only the filter of tran runs
+    script = (f"proc ngspice::command {{simvar lines}} {{ return {tcl_list(lines)} }}\n"
+              "set sim [dict create chan {} transients 0 log {}]\n"
+              f"ngspice::tran sim 50p 10n {missing}")
+    return tcl(f"puts [{script}]", "ngspice.tcl")
+
+
+def test_tolerant_transient_drops_only_measure_failures():
+    result = fake_tran([MEASURED, *MISSED, FINAL], 1)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "d_1_1 6.511299e-11 f_2 1.799969e+00"
+
+    result = fake_tran([MEASURED, *MISSED, FINAL], 0)
+    assert result.returncode != 0
+    assert "m_2" in result.stderr
+
+    result = fake_tran([MEASURED, *MISSED, "doAnalyses: TRAN:  Timestep too small", FINAL], 1)
+    assert result.returncode != 0
+    assert "Timestep too small" in result.stderr
+
+
+#------------------------------------------------------------------------------
+# End to end on an inverter
+#------------------------------------------------------------------------------
+
+INVERTER = "char_inverter"
+
+
+def tree(path):
+    """A copy of the characteriser that knows only the test inverter."""
+    (path / "char" / "cells").mkdir(parents=True)
+    for part in CHAR.glob("*.tcl"):
+        shutil.copy(part, path / "char")
+    shutil.copy(CASES / f"{INVERTER}.tcl", path / "char" / "cells")
+    return path / "char"
+
+
+def characterise(char, netlist, result, corner="tt_025C_1v80"):
+    return subprocess.run(
+        ["tclsh", str(char / "char.tcl"), INVERTER, corner, "delay", str(netlist), str(result)],
+        capture_output=True, text=True, timeout=300)
+
+
+def liberty(char, results, out, corner="tt_025C_1v80"):
+    return subprocess.run(
+        ["tclsh", str(char / "liberty.tcl"), corner, str(results), str(CASES), str(out), INVERTER],
+        capture_output=True, text=True, timeout=120)
+
+
+def result_tables(path):
+    script = (f"set handle [open {{{path}}}]; set result [read $handle]; close $handle\n"
+              "foreach arc [dict get $result arcs] {\n"
+              "    foreach dir {rise fall} {\n"
+              "        foreach quantity {delay slew energy} {\n"
+              "            puts \"[dict get $arc from] [dict get $arc to] $dir $quantity\"\n"
+              "            foreach row [dict get $arc $dir $quantity] { puts $row }\n"
+              "        }\n"
+              "    }\n"
+              "}")
+    run = tcl(script)
+    assert run.returncode == 0, run.stderr
+    lines = iter(run.stdout.splitlines())
+    tables = {}
+    for head in lines:
+        tables[tuple(head.split())] = [list(map(float, next(lines).split())) for _ in range(5)]
+    return tables
+
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory):
+    path = tmp_path_factory.mktemp("inverter")
+    char = tree(path)
+    results = path / "results"
+    run = characterise(char, CASES / f"{INVERTER}.spice", results / f"{INVERTER}.delay")
+    assert run.returncode == 0, run.stderr
+    out = path / "lib" / "inverter.lib"
+    written = liberty(char, results, out)
+    assert written.returncode == 0, written.stderr
+    return results / f"{INVERTER}.delay", out
+
+
+def test_inverter_tables_grow_with_load(inverter):
+    result, _ = inverter
+    tables = result_tables(result)
+    assert set(tables) == {("A", "Y", dir, quantity)
+                           for dir in ("rise", "fall") for quantity in ("delay", "slew", "energy")}
+    for key, rows in tables.items():
+        assert len(rows) == 5 and all(len(row) == 5 for row in rows), key
+    for dir in ("rise", "fall"):
+        for row in tables[("A", "Y", dir, "delay")]:
+            assert all(a < b for a, b in zip(row, row[1:])), (dir, row)
+    assert not (result.parent / f"{INVERTER}.delay.part").exists()
+
+
+def test_inverter_liberty(inverter):
+    result, out = inverter
+    library = parse_liberty(out.read_text())
+    cell = library.get_group("cell", INVERTER)
+    assert float(cell["area"]) == pytest.approx(1.38 * 2.72, abs=1e-4)
+    assert text(cell["cell_footprint"]) == "inverter"
+    assert float(cell.get_group("pin", "A")["capacitance"]) > 0
+
+    pin = cell.get_group("pin", "Y")
+    assert text(pin["function"]) == "!A"
+    timings = pin.get_groups("timing")
+    assert len(timings) == 1
+    timing = timings[0]
+    assert text(timing["related_pin"]) == "A"
+    assert text(timing["timing_sense"]) == "negative_unate"
+
+    tables = result_tables(result)
+    for name, dir in [("cell_rise", "rise"), ("cell_fall", "fall")]:
+        table = timing.get_group(name)
+        assert array(table, "index_1") == SLEWS
+        assert array(table, "index_2") == LOADS
+        values = table.get_array("values")
+        assert values.shape == (5, 5)
+        for row, expected in zip(values.tolist(), tables[("A", "Y", dir, "delay")]):
+            assert row == pytest.approx(expected, rel=1e-5)
+    assert tables[("A", "Y", "rise", "delay")] != tables[("A", "Y", "fall", "delay")]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing netlist", "no netlist"),
+    ("unknown model",   "nokit_nfet"),
+    ("stuck output",    "d_1_1"),
+])
+def test_bad_netlist_fails_and_writes_no_result(tmp_path, case, message):
+    char = tree(tmp_path)
+    good = (CASES / f"{INVERTER}.spice").read_text()
+    netlist = tmp_path / "netlist.spice"
+    if case == "unknown model":
+        netlist.write_text(good.replace("sky130_fd_pr__nfet_01v8", "nokit_nfet"))
+    elif case == "stuck output":
+        netlist.write_text(good.replace(".ends", "R0 Y VGND 1\n.ends"))
+    result = tmp_path / "results" / f"{INVERTER}.delay"
+    run = characterise(char, netlist, result)
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert not result.exists()
+    assert not pathlib.Path(f"{result}.part").exists()
+
+
+@pytest.mark.parametrize("content, message", [
+    (None,                 "no characterisation result"),
+    ("cell",               "is no characterisation result"),
+    ("cell {char_inverter", "is no characterisation result"),
+])
+def test_bad_result_writes_no_liberty(tmp_path, content, message):
+    char = tree(tmp_path)
+    results = tmp_path / "results"
+    results.mkdir()
+    if content is not None:
+        (results / f"{INVERTER}.delay").write_text(content)
+    out = tmp_path / "lib" / "inverter.lib"
+    run = liberty(char, results, out)
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert not out.exists()
+    assert not pathlib.Path(f"{out}.part").exists()
+
+
+#------------------------------------------------------------------------------
+# Verilog figures against the Liberty tables
+#------------------------------------------------------------------------------
+
+NUMBER = r"(-?\d+\.\d{3})"
+PATH   = re.compile(r"^\s*\((\w+) => (\w+)\) = \(" + NUMBER + ", " + NUMBER + r"\);$")
+EDGE   = re.compile(r"^\s*\((posedge|negedge) (\w+) => \((\w+) [+-]: \w+\)\) = \(" + NUMBER + ", " + NUMBER + r"\);$")
+SETUP  = re.compile(r"^\s*\$setup\((posedge|negedge) (\w+), (posedge|negedge) (\w+), " + NUMBER + r"\);$")
+HOLD   = re.compile(r"^\s*\$hold\((posedge|negedge) (\w+), (posedge|negedge) (\w+), " + NUMBER + r"\);$")
+
+
+def entry(cell, pin, related, kind, table_name, slew, second):
+    for timing in cell.get_group("pin", pin).get_groups("timing"):
+        if text(timing["related_pin"]) == related and text(timing["timing_type"]) == kind:
+            table = timing.get_group(table_name)
+            row = array(table, "index_1").index(slew)
+            column = array(table, "index_2").index(second)
+            return f"{table.get_array('values')[row][column]:.3f}"
+    raise AssertionError(f"no {kind} timing of {pin} to {related}")
+
+
+@pytest.mark.parametrize("name", ["errcol4_1", "errhold_lat_1"])
+def test_verilog_figures_are_liberty_entries(name):
+    path = ROOT / "verilog" / f"{name}.v"
+    assert path.is_file(), f"no committed model {path}"
+    cell = committed("tt_025C_1v80").get_group("cell", name)
+    seen = set()
+    for line in path.read_text().splitlines():
+        if match := PATH.match(line):
+            related, pin, rise, fall = match.groups()
+            kind, pair = "combinational", [("cell_rise", rise), ("cell_fall", fall)]
+        elif match := EDGE.match(line):
+            edge, related, pin, rise, fall = match.groups()
+            kind = "rising_edge" if edge == "posedge" else "falling_edge"
+            pair = [("cell_rise", rise), ("cell_fall", fall)]
+        elif match := SETUP.match(line):
+            data_edge, pin, edge, related, limit = match.groups()
+            kind = "setup_rising" if edge == "posedge" else "setup_falling"
+            pair = [("rise_constraint" if data_edge == "posedge" else "fall_constraint", limit)]
+        elif match := HOLD.match(line):
+            edge, related, data_edge, pin, limit = match.groups()
+            kind = "hold_rising" if edge == "posedge" else "hold_falling"
+            pair = [("rise_constraint" if data_edge == "posedge" else "fall_constraint", limit)]
+        else:
+            continue
+        second = 0.05 if kind.startswith(("setup", "hold")) else 0.006
+        for table, value in pair:
+            assert value == entry(cell, pin, related, kind, table, 0.05, second), (line, table)
+            seen.add((pin, related, kind, table))
+
+    # rise and fall differ, so a swap would show
+    expected = set()
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            kind = text(timing["timing_type"])
+            names = (["rise_constraint", "fall_constraint"] if kind.startswith(("setup", "hold"))
+                     else ["cell_rise", "cell_fall"])
+            key = (text(pin.args[0]), text(timing["related_pin"]), kind)
+            second = 0.05 if kind.startswith(("setup", "hold")) else 0.006
+            first, last = (entry(cell, *key, table, 0.05, second) for table in names)
+            assert first != last, key
+            expected |= {key + (table,) for table in names}
+    assert seen == expected
+
+
+#------------------------------------------------------------------------------
+# Output slew limit against a second simulation
+#------------------------------------------------------------------------------
+
+def interpolate(x, points, values):
+    for low, high, before, after in zip(points, points[1:], values, values[1:]):
+        if low <= x <= high:
+            return before + (after - before) * (x - low) / (high - low)
+    raise AssertionError(f"{x} lies outside {points}")
+
+
+def output_pins(library):
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if text(pin["direction"]) == "output":
+                yield cell, pin
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_max_capacitance_keeps_slews_within_the_limit(corner):
+    library = committed(corner)
+    checked = 0
+    for cell, pin in output_pins(library):
+        limit = float(pin["max_capacitance"])
+        transition = float(pin["max_transition"])
+        worst = 0.0
+        for timing in pin.get_groups("timing"):
+            for name in ("rise_transition", "fall_transition"):
+                table = timing.get_group(name)
+                loads = array(table, "index_2")
+                assert loads == LOADS
+                assert limit <= loads[-1]
+                for row in table.get_array("values"):
+                    worst = max(worst, interpolate(limit, loads, list(row)))
+        assert worst <= transition + 1e-9, (text(cell.args[0]), worst)
+        if limit < LOADS[-1]:
+            assert worst == pytest.approx(transition, rel=1e-3)
+        checked += 1
+    assert checked == 2
+
+
+SLEW_DECK = """* errcol4_1 output slew at max_capacitance
+*------------------------------------------------------------------------------
+* slew.sp   Slow corner X rise from a slow A ramp
+*------------------------------------------------------------------------------
+
+.lib {models} ss
+.include {netlist}
+.temp 100
+.option reltol=1e-4
+
+vdd vdd 0 1.6
+va a 0 pwl(0 0 0.2n 0 2.7n 1.6)
+x1 a 0 0 0 0 0 vdd vdd x errcol4_1
+cl x 0 {load}p
+
+.meas tran slew trig v(x) val=0.32 rise=1 targ v(x) val=1.28 rise=1
+.meas tran final find v(x) at=8.9n
+.end
+"""
+
+
+def ngspice(deck, cwd):
+    commands = ("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+                f"source {deck}\ntran 10p 9n\nquit\n")
+    run = subprocess.run(["ngspice", "-p"], input=commands, cwd=cwd, capture_output=True,
+                         text=True, timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert not re.search(r"^\s*Error", run.stdout, re.MULTILINE), run.stdout
+    measures = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", run.stdout, re.MULTILINE))
+    return {name: float(value) for name, value in measures.items()}
+
+
+def test_slow_corner_slew_matches_a_second_simulation(tmp_path):
+    netlist = ROOT / "build" / "extracted" / "errcol4_1.spice"
+    assert netlist.is_file(), f"no extracted netlist {netlist}"
+    pin = committed("ss_100C_1v60").get_group("cell", "errcol4_1").get_group("pin", "X")
+    load = float(pin["max_capacitance"])
+    timing = [t for t in pin.get_groups("timing") if text(t["related_pin"]) == "A"][0]
+    table = timing.get_group("rise_transition")
+    expected = table.get_array("values")[SLEWS.index(1.5)][array(table, "index_2").index(load)]
+
+    deck = tmp_path / "slew.sp"
+    deck.write_text(SLEW_DECK.format(models=kit_models(), netlist=netlist, load=load))
+    measures = ngspice(deck, tmp_path)
+    assert measures["final"] == pytest.approx(1.6, abs=0.01)
+    slew = measures["slew"] * 1e9
+    assert slew == pytest.approx(expected, rel=0.05)
+    assert slew < float(pin["max_transition"])
+
+
+#------------------------------------------------------------------------------
+# Switching energy against a hand calculation
+#------------------------------------------------------------------------------
+
+# Device constants of the kit's tt models (bins of l = 0.15 um): oxide
+# thickness (um), overlap plus outer fringe (fF/um), and junction
+# capacitance, grading and built-in potential for the bottom (fF/um2), the
+# sidewall away from the gate and the gate edge (fF/um).
+EPSILON_OXIDE = 3.9 * 8.854e-3
+DEVICES = {
+    "sky130_fd_pr__nfet_01v8": {
+        "tox": 4.148e-3, "overlap": 0.2449 + 0.0014,
+        "bottom": (1.35, 0.44, 0.729), "side": (0.0367, 0.0009, 0.2), "edge": (0.238, 0.8, 0.956)},
+    "sky130_fd_pr__pfet_01v8_hvt": {
+        "tox": 4.23e-3, "overlap": 0.0593 + 0.012,
+        "bottom": (0.746, 0.346, 0.659), "side": (0.0928, 0.269, 0.742), "edge": (0.248, 0.704, 1.393)},
+}
+
+# X rises when A does; sx follows X through X1 to one body-affected
+# threshold below vdd, taken as 0.7 V.
+VDD    = 1.8
+FIXED  = {"VPWR": VDD, "VPB": VDD, "VGND": 0, "VNB": 0, "B": 0, "C": 0, "D": 0,
+          "n2": VDD, "sa": VDD, "sc": VDD}
+LOW    = dict(FIXED, A=0, n1=VDD, X=0, sx=0)
+HIGH   = dict(FIXED, A=VDD, n1=0, X=VDD, sx=VDD - 0.7)
+
+
+def junction_factor(grading, potential, swing):
+    """Mean over a reverse-bias swing of C(v) / C(0)."""
+    if swing <= 0:
+        return 1.0
+    power = 1 - grading
+    return (potential ** grading * ((potential + swing) ** power - potential ** power)
+            / (swing * power))
+
+
+def capacitors(netlist):
+    """(net, net, fF, junction or None) of wires, gates and junctions."""
+    found = []
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].startswith("Cw"):
+            found.append((words[1], words[2], float(words[3]) * 1e15, None))
+        elif words[0].startswith("X"):
+            drain, gate, source, bulk, model = words[1:6]
+            size = {key: float(value) for key, value in (word.split("=") for word in words[6:])}
+            device = DEVICES[model]
+            width = size["w"]
+
+            # channel to the body, overlaps to source and drain
+            found.append((gate, bulk, EPSILON_OXIDE / device["tox"] * width * size["l"], None))
+            found.append((gate, source, device["overlap"] * width, None))
+            found.append((gate, drain, device["overlap"] * width, None))
+
+            # junctions
+            for node, area, perimeter in [(drain, size["ad"], size["pd"]), (source, size["as"], size["ps"])]:
+                found.append((node, bulk, device["bottom"][0] * area, device["bottom"]))
+                found.append((node, bulk, device["side"][0] * (perimeter - width), device["side"]))
+                found.append((node, bulk, device["edge"][0] * width, device["edge"]))
+    return found
+
+
+def supply_energy(found, start, end, rising):
+    """fJ that the supply gives to the rising nets in one event."""
+    charge = 0.0
+    for first, second, value, junction in found:
+        change = (end[first] - start[first]) - (end[second] - start[second])
+        if first in rising and second in rising:
+            change = abs(change)
+        elif second in rising:
+            change = -change
+        elif first not in rising:
+            continue
+        if junction is not None:
+            value *= junction_factor(junction[1], junction[2], abs(change))
+        charge += value * change
+    return charge * VDD
+
+
+def test_switching_energy_matches_a_hand_calculation():
+    netlist = ROOT / "build" / "extracted" / "errcol4_1.spice"
+    assert netlist.is_file(), f"no extracted netlist {netlist}"
+    found = capacitors(netlist)
+    assert {net for capacitor in found for net in capacitor[:2]} == set(LOW)
+
+    # The supply charges X and sx as A rises, and n1 as A falls.
+    rise_hand = supply_energy(found, LOW, HIGH, {"X", "sx"})
+    fall_hand = supply_energy(found, HIGH, LOW, {"n1"})
+
+    pin = committed("tt_025C_1v80").get_group("cell", "errcol4_1").get_group("pin", "X")
+    power = [p for p in pin.get_groups("internal_power") if text(p["related_pin"]) == "A"][0]
+    measured = {}
+    for name in ("rise_power", "fall_power"):
+        table = power.get_group(name)
+        row, column = array(table, "index_1").index(0.01), array(table, "index_2").index(0.0005)
+        measured[name] = table.get_array("values")[row][column] * 1000
+
+    figures = (f"rise {measured['rise_power']:.2f} fJ against {rise_hand:.2f} fJ, "
+               f"fall {measured['fall_power']:.2f} fJ against {fall_hand:.2f} fJ")
+    assert 0.6 <= measured["rise_power"] / rise_hand <= 1.6, figures
+    assert 0.6 <= measured["fall_power"] / fall_hand <= 1.6, figures
+    assert 0.6 <= sum(measured.values()) / (rise_hand + fall_hand) <= 1.6, figures
+
+
+#------------------------------------------------------------------------------
+# Structure of the committed Liberty files
+#------------------------------------------------------------------------------
+
+def corner_figures(corner):
+    match = re.fullmatch(r"(tt|ss|ff)_(n?)(\d+)C_(\d)v(\d\d)", corner)
+    assert match, corner
+    process, minus, temperature, volts, hundredths = match.groups()
+    return (-1 if minus else 1) * int(temperature), int(volts) + int(hundredths) / 100
+
+
+def lef_area(name):
+    path = ROOT / "lef" / f"{name}.lef"
+    assert path.is_file(), f"no committed LEF {path}"
+    width, height = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M).groups()
+    return float(width) * float(height)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_header(corner):
+    library = committed(corner)
+    temperature, voltage = corner_figures(corner)
+    assert text(library.args[0]) == f"canary_{corner}"
+    assert text(library["time_unit"]) == "1ns"
+    assert text(library["leakage_power_unit"]) == "1nW"
+    unit = library.get_attributes("capacitive_load_unit")[0]
+    assert float(unit[0]) == 1 and text(unit[1]) == "pf"
+    for edge in ("rise", "fall"):
+        assert float(library[f"input_threshold_pct_{edge}"]) == 50
+        assert float(library[f"output_threshold_pct_{edge}"]) == 50
+        assert float(library[f"slew_lower_threshold_pct_{edge}"]) == 20
+        assert float(library[f"slew_upper_threshold_pct_{edge}"]) == 80
+    assert float(library["nom_temperature"]) == temperature
+    assert float(library["nom_voltage"]) == voltage
+    assert text(library["default_operating_conditions"]) == corner
+    conditions = library.get_group("operating_conditions", corner)
+    assert float(conditions["temperature"]) == temperature
+    assert float(conditions["voltage"]) == voltage
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_cells_and_tables(corner):
+    library = committed(corner)
+    cells = {text(cell.args[0]): cell for cell in library.get_groups("cell")}
+    assert set(cells) == {"errcol4_1", "errhold_lat_1"}
+    for name, cell in cells.items():
+        assert float(cell["area"]) == pytest.approx(lef_area(name), abs=1e-4)
+        assert text(cell["cell_footprint"])
+        for pin in cell.get_groups("pin"):
+            for group in pin.get_groups("timing"):
+                kind = text(group["timing_type"])
+                if kind.startswith(("setup", "hold")):
+                    continue
+                for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    assert array(group.get_group(table), "index_1") == SLEWS
+                    assert array(group.get_group(table), "index_2") == LOADS
+                    assert group.get_group(table).get_array("values").shape == (5, 5)
+
+    # constraints of the latch
+    data = cells["errhold_lat_1"].get_group("pin", "D")
+    kinds = []
+    for group in data.get_groups("timing"):
+        kinds.append(text(group["timing_type"]))
+        assert text(group["related_pin"]) == "GATE"
+        for table in ("rise_constraint", "fall_constraint"):
+            assert array(group.get_group(table), "index_1") == CONSTRAINTS
+            assert array(group.get_group(table), "index_2") == CONSTRAINTS
+            assert group.get_group(table).get_array("values").shape == (2, 2)
+    assert sorted(kinds) == ["hold_falling", "setup_falling"]
