@@ -239,8 +239,9 @@ from the measured processes. In that run a corner of errcol4_1 took 42 to 45
 CPU-s in one process, and a corner of errhold_lat_1 took 47 to 52 CPU-s in
 its delay family and 23 to 26 CPU-s in its constraint family of 13 to 16
 transients. Of each process, about 13 CPU-s go to reading and expanding the
-kit's models (7.1 s loading, 1.8 s parsing and 4.7 s expansion in a
-standalone run of the errhold_lat_1 delay deck). The estimate for a
+kit's models (7.1 s loading, 1.8 s parsing and 4.7 s expansion, as
+ngspice's ``rusage all`` gave them for the tt delay deck of errhold_lat_1
+that ``make char`` writes at commit 3bbd3f9). The estimate for a
 flip-flop scales the simulation time of the latch by about 56 devices
 against 18, with 70 copies in the delay family against 91, 16 searches in
 the constraint family, and a third family of the same cost for the figures
