@@ -1,4 +1,4 @@
-* char_inverter, drawn for the characteriser tests
+* char_inverter, written for the characteriser tests
 *------------------------------------------------------------------------------
 * char_inverter.spice   Smallest cell for a characterisation run
 *------------------------------------------------------------------------------
