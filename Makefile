@@ -17,8 +17,8 @@ NETLIST := $(CELLS:%=$(BUILD)/extracted/%.spice)
 # cells with setup and hold, which take a constraint family
 LATCHES := errhold_lat_1
 
-CHAR    := char/char.tcl char/corners.tcl char/logic.tcl char/deck.tcl \
-           char/search.tcl char/ngspice.tcl
+CHAR    := char/char.tcl char/corners.tcl char/files.tcl char/logic.tcl \
+           char/deck.tcl char/search.tcl char/ngspice.tcl
 RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/char/$(corner)/%.delay) \
                                        $(LATCHES:%=$(BUILD)/char/$(corner)/%.constraint))
 LIBS    := $(CORNERS:%=$(BUILD)/lib/canary_%.lib)
@@ -81,12 +81,13 @@ $(BUILD)/char/%.constraint: $(BUILD)/extracted/$$(*F).spice char/cells/$$(*F).tc
 
 lib: $(LIBS)
 
-$(BUILD)/lib/canary_%.lib: char/liberty.tcl $(RESULTS)
+$(BUILD)/lib/canary_%.lib: char/liberty.tcl char/corners.tcl char/files.tcl $(RESULTS)
 	tclsh char/liberty.tcl $* $(BUILD)/char/$* $(BUILD)/lef $@ $(CELLS)
 
 verilog: $(MODELS)
 
-$(BUILD)/verilog/%.v: $(TYPICAL) char/templates/%.v char/verilog.tcl char/libread.tcl
+$(BUILD)/verilog/%.v: $(TYPICAL) char/templates/%.v char/verilog.tcl char/libread.tcl \
+                      char/corners.tcl char/files.tcl
 	@mkdir -p $(@D)
 	tclsh char/verilog.tcl $(TYPICAL) $* char/templates/$*.v $@
 

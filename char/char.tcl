@@ -3,7 +3,7 @@
 #------------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach part {corners logic deck search ngspice} {
+foreach part {corners files logic deck search ngspice} {
     source [file join $here $part.tcl]
 }
 
@@ -85,6 +85,19 @@ proc char::store {cell copy} {
 
 proc char::direction {from to} {
     return [expr {$to > $from ? "rise" : "fall"}]
+}
+
+# Slots in which a pin moves: number, start, end of the window and edge.
+# Each window ends just before the next slot starts.
+proc char::moves {levels slots length} {
+    set result [list]
+    foreach slot $slots k {1 2} {
+        set from [lindex $levels [expr {$k - 1}]]
+        set to   [lindex $levels $k]
+        if {$from == $to} continue
+        lappend result $k $slot [expr {$slot + $length - 0.01}] [char::direction $from $to]
+    }
+    return $result
 }
 
 #------------------------------------------------------------------------------
@@ -170,12 +183,7 @@ proc char::delay_family {name cell corner netlist rundir} {
         lappend lines {*}[deck::store $id [char::store $cell $copy] $vdd]
         lassign [char::related [dict get $copy pins]] pin levels
         set in [string tolower "n_${id}_$pin"]
-        foreach slot $slots k {1 2} {
-            set from [lindex $levels [expr {$k - 1}]]
-            set to   [lindex $levels $k]
-            if {$from == $to} continue
-            set end [expr {$slot + $length - 0.01}]
-            set edge [char::direction $from $to]
+        foreach {k slot end edge} [char::moves $levels $slots $length] {
             lappend lines ".meas tran q_${id}_$k integ i(v_${id}_[string tolower $pin]) from=${slot}n to=${end}n"
             lappend lines ".meas tran e_${id}_$k integ i(vp_$id) from=${slot}n to=${end}n"
             lappend lines ".meas tran l_${id}_$k find i(vp_$id) at=${end}n"
@@ -220,12 +228,7 @@ proc char::delay_family {name cell corner netlist rundir} {
             }
         }
         lassign [char::related [dict get $copy pins]] pin levels
-        foreach slot $slots k {1 2} {
-            set from [lindex $levels [expr {$k - 1}]]
-            set to   [lindex $levels $k]
-            if {$from == $to} continue
-            set end [expr {$slot + $length - 0.01}]
-            set edge [char::direction $from $to]
+        foreach {k slot end edge} [char::moves $levels $slots $length] {
             set window [expr {($end - $slot) * 1e-9}]
             set supply [expr {-[char::measure $measures e_${id}_$k] * $vdd}]
             set static [expr {-[char::measure $measures l_${id}_$k] * $vdd * $window}]
@@ -320,14 +323,6 @@ proc char::delay_family {name cell corner netlist rundir} {
         if {!$found} {
             error "$name: no capacitance for $pin"
         }
-    }
-    return $result
-}
-
-proc char::indices {values} {
-    set result [list]
-    for {set i 0} {$i < [llength $values]} {incr i} {
-        lappend result $i
     }
     return $result
 }

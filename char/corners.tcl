@@ -24,6 +24,18 @@ namespace eval char {
 
     # Pin capacitance and input energy come from the 0.05 ns input slew.
     variable capacitance_slew 1
+
+    # point of the Verilog delays and the datasheet figures (ns, pF)
+    variable lookup_slew 0.05
+    variable lookup_load 0.005
+}
+
+proc char::indices {values} {
+    set result [list]
+    for {set i 0} {$i < [llength $values]} {incr i} {
+        lappend result $i
+    }
+    return $result
 }
 
 proc char::corner {name} {

@@ -2,40 +2,18 @@
 # datasheet.tcl   Cell datasheets from the Liberty files
 #------------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] libread.tcl]
+foreach part {corners files libread} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-
-set corners {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
-set slew    0.05
-set load    0.005
+set corners [dict keys $char::corners]
+set slew    $char::lookup_slew
+set load    $char::lookup_load
 set usage   "usage: tclsh char/datasheet.tcl CELL TEMPLATE LIBDIR OUT"
 
 #------------------------------------------------------------------------------
 # Helpers
 #------------------------------------------------------------------------------
-
-proc shown {path} {
-    global root
-    set full [file normalize $path]
-    if {$full eq $root} {
-        return .
-    }
-    if {[string first $root/ $full] == 0} {
-        return [string range $full [string length $root/] end]
-    }
-    return [file tail $full]
-}
-
-proc slurp {path what} {
-    if {![file isfile $path]} {
-        error "no $what $path"
-    }
-    set channel [open $path r]
-    set content [read $channel]
-    close $channel
-    return $content
-}
 
 proc number {format value} {
     set text [format $format $value]

@@ -6,12 +6,7 @@ namespace eval deck {}
 
 # port order of the extracted subcircuit
 proc deck::ports {netlist cell} {
-    if {![file isfile $netlist]} {
-        error "no netlist $netlist"
-    }
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
+    set text [slurp $netlist netlist]
     regsub -all {\n\+} $text " " text
     foreach line [split $text \n] {
         if {[string tolower [lindex $line 0]] eq ".subckt"
@@ -24,9 +19,7 @@ proc deck::ports {netlist cell} {
 
 # internal nets, to check the names that .ic lines use
 proc deck::nets {netlist} {
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
+    set text [slurp $netlist netlist]
     set nets [dict create]
     foreach line [split $text \n] {
         if {[regexp -nocase {^[xmc]} $line]} {

@@ -3,7 +3,9 @@
 #------------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here corners.tcl]
+foreach part {corners files} {
+    source [file join $here $part.tcl]
+}
 
 namespace eval writer {
     variable text ""
@@ -82,12 +84,7 @@ proc writer::table {kind template index1 index2 rows} {
 #------------------------------------------------------------------------------
 
 proc writer::area {lef} {
-    if {![file isfile $lef]} {
-        error "no LEF $lef"
-    }
-    set handle [open $lef]
-    set text [read $handle]
-    close $handle
+    set text [slurp $lef LEF]
     if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
         error "$lef gives no SIZE"
     }
@@ -136,12 +133,7 @@ proc writer::mean {values} {
 }
 
 proc writer::read_result {path} {
-    if {![file isfile $path]} {
-        error "no characterisation result $path"
-    }
-    set handle [open $path]
-    set result [read $handle]
-    close $handle
+    set result [slurp $path "characterisation result"]
     if {[catch {dict size $result}] || ![dict exists $result cell]} {
         error "$path is no characterisation result"
     }
@@ -278,21 +270,19 @@ proc writer::cell {name cell area delay constraint} {
             writer::table fall_power energy_5 $char::slews {} [dict get $delay idle_energy $pin fall]
             writer::close_group
         }
-        if {$constraint ne ""} {
+        foreach check [expr {[dict exists $cell constraints] ? [dict get $cell constraints] : {}}] {
+            if {[dict get $check pin] ne $pin} continue
+            set related [dict get $check related]
+            set edge [expr {[dict get $check edge] eq "fall" ? "falling" : "rising"}]
             foreach kind {setup hold} {
-                foreach {key tables} [dict get $constraint constraints] {
-                    lassign $key data related found edge
-                    if {$data ne $pin || $found ne $kind || $edge ne "rise"} continue
-                    set edge [writer::constraint_edge $cell $data $related]
-                    writer::open_group "timing ()"
-                    writer::line "related_pin : \"$related\";"
-                    writer::line "timing_type : \"${kind}_$edge\";"
-                    foreach dir {rise fall} {
-                        set rows [writer::grid [dict get $constraint constraints [list $data $related $kind $dir]]]
-                        writer::table ${dir}_constraint constraint_2x2 $char::clock_slews $char::data_slews $rows
-                    }
-                    writer::close_group
+                writer::open_group "timing ()"
+                writer::line "related_pin : \"$related\";"
+                writer::line "timing_type : \"${kind}_$edge\";"
+                foreach dir {rise fall} {
+                    set rows [writer::grid $constraint [list $pin $related $kind $dir]]
+                    writer::table ${dir}_constraint constraint_2x2 $char::clock_slews $char::data_slews $rows
                 }
+                writer::close_group
             }
         }
         writer::close_group
@@ -340,18 +330,11 @@ proc writer::cell {name cell area delay constraint} {
     writer::close_group
 }
 
-# Constraint edge of the related pin: a latch closes on the edge that ends
-# its enable.
-proc writer::constraint_edge {cell data related} {
-    foreach constraint [dict get $cell constraints] {
-        if {[dict get $constraint pin] eq $data && [dict get $constraint related] eq $related} {
-            return [expr {[dict get $constraint edge] eq "fall" ? "falling" : "rising"}]
-        }
+proc writer::grid {constraint key} {
+    if {![dict exists $constraint constraints $key]} {
+        error "no [lrange $key 2 3] constraint of [lindex $key 0] against [lindex $key 1]"
     }
-    error "no constraint of $data against $related"
-}
-
-proc writer::grid {points} {
+    set points [dict get $constraint constraints $key]
     set rows [list]
     foreach ci [char::indices $char::clock_slews] {
         set row [list]
@@ -364,14 +347,6 @@ proc writer::grid {points} {
         lappend rows $row
     }
     return $rows
-}
-
-proc char::indices {values} {
-    set result [list]
-    for {set i 0} {$i < [llength $values]} {incr i} {
-        lappend result $i
-    }
-    return $result
 }
 
 #------------------------------------------------------------------------------

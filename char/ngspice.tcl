@@ -25,7 +25,7 @@ proc ngspice::open {deck} {
     fconfigure $chan -buffering line -translation lf
     variable running
     lappend running $chan
-    set sim [dict create chan $chan transients 0 log [list]]
+    set sim [dict create chan $chan transients 0]
     ngspice::command sim "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     ngspice::errors [ngspice::command sim "source [file normalize $deck]"]
     return $sim
@@ -51,13 +51,12 @@ proc ngspice::command {simvar lines} {
     while {1} {
         if {[gets $chan line] < 0} {
             set log [join [lrange $reply end-20 end] \n]
-            catch {close $chan}
+            catch {::close $chan}
             error "ngspice ended before its reply\n$log"
         }
         if {$line eq "@@end $marker"} break
         lappend reply $line
     }
-    dict set sim log $reply
     return $reply
 }
 

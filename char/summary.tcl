@@ -2,6 +2,8 @@
 # summary.tcl   Transients and CPU time of a characterisation
 #------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] files.tcl]
+
 proc summary {paths} {
     if {[llength $paths] == 0} {
         error "no results named"
@@ -9,12 +11,7 @@ proc summary {paths} {
     set transients 0
     set cpu 0.0
     foreach path $paths {
-        if {![file isfile $path]} {
-            error "no characterisation result $path"
-        }
-        set handle [open $path]
-        set result [read $handle]
-        close $handle
+        set result [slurp $path "characterisation result"]
         foreach key {transients cpu} {
             if {[catch {dict get $result $key} value] || ![string is double -strict $value]} {
                 error "$path gives no $key"

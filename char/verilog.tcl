@@ -2,37 +2,17 @@
 # verilog.tcl   Verilog models from the Liberty file
 #------------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] libread.tcl]
+foreach part {corners files libread} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-
-# lookup point
-set slew  0.05
-set load  0.005
+set slew  $char::lookup_slew
+set load  $char::lookup_load
 set usage "usage: tclsh char/verilog.tcl LIBERTY CELL TEMPLATE OUT"
 
 #------------------------------------------------------------------------------
 # Helpers
 #------------------------------------------------------------------------------
-
-proc shown {path} {
-    global root
-    set full [file normalize $path]
-    if {[string first $root/ $full] == 0} {
-        return [string range $full [string length $root/] end]
-    }
-    return [file tail $full]
-}
-
-proc slurp {path what} {
-    if {![file isfile $path]} {
-        error "no $what $path"
-    }
-    set channel [open $path r]
-    set content [read $channel]
-    close $channel
-    return $content
-}
 
 proc ns {library value} {
     set text [format %.3f [expr {$value * [liberty::scale $library time]}]]

@@ -286,7 +286,7 @@ def test_error_line_fails():
 def fake_tran(lines, missing):
     # the reply stands in for ngspice, so only the filter of tran runs
     script = (f"proc ngspice::command {{simvar lines}} {{ return {tcl_list(lines)} }}\n"
-              "set sim [dict create chan {} transients 0 log {}]\n"
+              "set sim [dict create chan {} transients 0]\n"
               f"ngspice::tran sim 50p 10n {missing}")
     return tcl(f"puts [{script}]", "ngspice.tcl")
 

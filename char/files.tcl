@@ -1,0 +1,28 @@
+#------------------------------------------------------------------------------
+# files.tcl   Reading files and naming them in messages
+#------------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# a path as the repository names it
+proc shown {path} {
+    global root
+    set full [file normalize $path]
+    if {$full eq $root} {
+        return .
+    }
+    if {[string first $root/ $full] == 0} {
+        return [string range $full [string length $root/] end]
+    }
+    return [file tail $full]
+}
+
+proc slurp {path what} {
+    if {![file isfile $path]} {
+        error "no $what $path"
+    }
+    set channel [open $path r]
+    set content [read $channel]
+    close $channel
+    return $content
+}
