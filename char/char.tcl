@@ -515,11 +515,7 @@ proc char::main {argv} {
     }
     dict set result corner $cornername
     dict set result cpu [expr {[dict get $result cpu] + [ngspice::cpu [pid]]}]
-    set temporary $output.part
-    set handle [open $temporary w]
-    puts $handle $result
-    close $handle
-    file rename -force $temporary $output
+    deliver $output $result\n
     puts "$name $cornername $family: [dict get $result transients] transients,\
           [format %.1f [dict get $result cpu]] CPU-s"
 }

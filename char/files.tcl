@@ -26,3 +26,18 @@ proc slurp {path what} {
     close $channel
     return $content
 }
+
+# Write through a temporary file, so that a failed run leaves no output.
+proc deliver {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    if {[catch {
+        set channel [open $temporary w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $temporary $path
+    } message]} {
+        file delete $temporary
+        error $message
+    }
+}

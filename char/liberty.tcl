@@ -389,11 +389,7 @@ proc writer::main {argv} {
     }
     writer::close_group
 
-    file mkdir [file dirname $output]
-    set handle [open $output.part w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $output.part $output
+    deliver $output $text
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

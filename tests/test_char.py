@@ -375,7 +375,7 @@ def test_inverter_tables_grow_with_load(inverter):
     for dir in ("rise", "fall"):
         for row in tables[("A", "Y", dir, "delay")]:
             assert all(a < b for a, b in zip(row, row[1:])), (dir, row)
-    assert not (result.parent / f"{INVERTER}.delay.part").exists()
+    assert not list(result.parent.glob(f"{INVERTER}.delay.*.tmp"))
 
 
 def test_inverter_liberty(inverter):
@@ -424,7 +424,7 @@ def test_bad_netlist_fails_and_writes_no_result(tmp_path, case, message):
     assert run.returncode != 0
     assert message in run.stderr
     assert not result.exists()
-    assert not pathlib.Path(f"{result}.part").exists()
+    assert not list(result.parent.glob(f"{result.name}.*.tmp"))
 
 
 @pytest.mark.parametrize("content, message", [
@@ -443,7 +443,7 @@ def test_bad_result_writes_no_liberty(tmp_path, content, message):
     assert run.returncode != 0
     assert message in run.stderr
     assert not out.exists()
-    assert not pathlib.Path(f"{out}.part").exists()
+    assert not out.parent.exists() or not list(out.parent.glob(f"{out.name}.*.tmp"))
 
 
 #------------------------------------------------------------------------------
