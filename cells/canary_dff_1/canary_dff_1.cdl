@@ -12,12 +12,14 @@ XMN_CK2 clkbb clkb  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_CK2 clkbb clkb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
 * data input, db = !D
+* The PMOS of the input inverter and of both pass gates are wider than the
+* rest, so that a falling D is captured within about 20 ps of a rising one.
 XMN_DI  db    D     VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_DI  db    D     VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP_DI  db    D     VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
 * master latch, open while CLK is low, mn = !D
 XMN_MT  mn    clkb  db   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_MT  mn    clkbb db   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP_MT  mn    clkbb db   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMN_MI  mq    mn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_MI  mq    mn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMN_MF1 mfn   mq    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
@@ -40,6 +42,8 @@ XMN_Q   Q     sq    VGND VNB sky130_fd_pr__nfet_01v8     w=0.52 l=0.15
 XMP_Q   Q     sq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 
 * delay element, eight minimum inverters, dd = D
+* Minimum devices at the logic channel length, so that the delay slows with
+* the carry logic it guards over process, supply and temperature.
 XMN_E1  d1    D     VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_E1  d1    D     VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN_E2  d2    d1    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
@@ -59,7 +63,7 @@ XMP_E8  dd    d7    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * shadow latch, open while CLK is low, hn = D delayed
 XMN_HT  hn    clkb  dd   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_HT  hn    clkbb dd   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP_HT  hn    clkbb dd   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMN_HI  hq    hn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_HI  hq    hn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMN_HF1 hfn   hq    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
