@@ -372,6 +372,50 @@ proc liberty::user_attributes {library} {
     return $names
 }
 
+# One float cell attribute, in the library's unit. It must be declared by
+# define (NAME, cell, float) in the library group and given in the cell.
+proc liberty::user_number {library cell name} {
+    set types {}
+    foreach entry [dict get $library complex] {
+        lassign $entry kind arguments
+        if {$kind eq "define" && [lindex $arguments 0] eq $name && [lindex $arguments 1] eq "cell"} {
+            lappend types [lindex $arguments 2]
+        }
+    }
+    if {[llength $types] == 0} {
+        error "attribute '$name' of [describe $cell] is not declared by define ($name, cell, float) in [describe $library]"
+    }
+    if {$types ne "float"} {
+        error "attribute '$name' is declared as [join $types {, }] in [describe $library], not once as float"
+    }
+    if {![has $cell $name]} {
+        error "no attribute '$name' in [describe $cell]"
+    }
+    set value [attribute $cell $name]
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "attribute '$name' of [describe $cell] is not a number: '$value'"
+    }
+    return [expr {double($value)}]
+}
+
+# Clock and data pins of the cell's one ff group
+proc liberty::flipflop {cell} {
+    set groups [groups $cell ff]
+    if {[llength $groups] != 1} {
+        error "[describe $cell] has [llength $groups] ff groups, not one"
+    }
+    set group  [lindex $groups 0]
+    set result {}
+    foreach {key name} {clock clocked_on data next_state} {
+        set pin [string trim [attribute $group $name] "() "]
+        if {$pin ni [pins $cell]} {
+            error "$name '[attribute $group $name]' of [describe $group] is not a single pin of [describe $cell]"
+        }
+        dict set result $key $pin
+    }
+    return $result
+}
+
 #------------------------------------------------------------------------------
 # Units
 #------------------------------------------------------------------------------

@@ -14,24 +14,35 @@ set usage "usage: tclsh char/verilog.tcl LIBERTY CELL TEMPLATE OUT"
 # Helpers
 #------------------------------------------------------------------------------
 
-proc ns {library value} {
-    set text [format %.3f [expr {$value * [liberty::scale $library time]}]]
+proc decimals {value} {
+    set text [format %.3f $value]
     if {$text eq "-0.000"} {
         set text 0.000
     }
     return $text
 }
 
-proc delay {library timing} {
+proc ns {library value} {
+    return [decimals [expr {$value * [liberty::scale $library time]}]]
+}
+
+# lookup point in the library's units
+proc point {library} {
     global slew load
-    set rise [liberty::nearest [liberty::table $timing cell_rise] $slew $load]
-    set fall [liberty::nearest [liberty::table $timing cell_fall] $slew $load]
+    set time [liberty::scale $library time]
+    return [list [expr {$slew / $time}] [expr {$load / [liberty::scale $library capacitance]}]]
+}
+
+proc delay {library timing} {
+    lassign [point $library] x y
+    set rise [liberty::nearest [liberty::table $timing cell_rise] $x $y]
+    set fall [liberty::nearest [liberty::table $timing cell_fall] $x $y]
     return "([ns $library $rise], [ns $library $fall])"
 }
 
 proc constraint {library timing name} {
-    global slew
-    return [ns $library [liberty::nearest [liberty::table $timing $name] $slew $slew]]
+    set x [lindex [point $library] 0]
+    return [ns $library [liberty::nearest [liberty::table $timing $name] $x $x]]
 }
 
 #------------------------------------------------------------------------------
@@ -115,6 +126,57 @@ proc specify {library cell} {
 }
 
 #------------------------------------------------------------------------------
+# Prediction delays
+#------------------------------------------------------------------------------
+
+# Setup of the data pin at the lookup point, the larger of rise and fall (ns)
+proc setup_of {library cell} {
+    set flipflop [liberty::flipflop $cell]
+    set clock    [dict get $flipflop clock]
+    set data     [dict get $flipflop data]
+    set found    {}
+    foreach arc [liberty::timings [liberty::pin $cell $data]] {
+        if {[dict get $arc related_pin] eq $clock && [dict get $arc timing_type] eq "setup_rising"} {
+            lappend found [dict get $arc group]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "pin $data of [liberty::describe $cell] has [llength $found] setup_rising groups related to $clock, not one"
+    }
+    set x [lindex [point $library] 0]
+    set limits [lmap name {rise_constraint fall_constraint} {
+        liberty::nearest [liberty::table [lindex $found 0] $name] $x $x
+    }]
+    return [expr {max([lindex $limits 0], [lindex $limits 1]) * [liberty::scale $library time]}]
+}
+
+# Delays of the canary model (ns). A D at the setup point must raise ERR_PRE
+# clk_to_err_pre after the edge. When capture is negative the master's clock
+# is delayed in place of D, so the comparator's delay does not subtract it.
+proc prediction {library cell} {
+    set time [liberty::scale $library time]
+    foreach name {t_dly capture clk_to_err_pre} {
+        set $name [expr {[liberty::user_number $library $cell $name] * $time}]
+    }
+    set setup [setup_of $library $cell]
+
+    set delays [dict create \
+        MASTER_DATA  [expr {max($capture, 0.0)}] \
+        MASTER_CLOCK [expr {max(-$capture, 0.0)}] \
+        SHADOW_DATA  [expr {$capture + $t_dly}] \
+        COMPARE      [expr {$clk_to_err_pre + $setup - max($capture, 0.0)}]]
+    dict for {name value} $delays {
+        if {$value < 0} {
+            error "[liberty::describe $cell]: delay $name of the model is negative ([format %.3f $value] ns)\
+                with t_dly [format %.3f $t_dly], capture [format %.3f $capture],\
+                clk_to_err_pre [format %.3f $clk_to_err_pre] and setup [format %.3f $setup] ns"
+        }
+        dict set delays $name [decimals $value]
+    }
+    return $delays
+}
+
+#------------------------------------------------------------------------------
 # Template
 #------------------------------------------------------------------------------
 
@@ -135,8 +197,9 @@ proc fill {template path library cell} {
         error "template [shown $path] needs exactly one line @SPECIFY@, has $marks"
     }
 
-    # user-defined cell attributes
+    # prediction delays and user-defined cell attributes
     set defined [liberty::user_attributes $library]
+    set delays  {}
     set result  ""
     set start   0
     foreach {span key} [regexp -all -indices -inline {@(\w+)@} $template] {
@@ -144,11 +207,18 @@ proc fill {template path library cell} {
         if {$attribute eq "SPECIFY"} {
             continue
         }
-        if {$attribute ni $defined || ![liberty::has $cell $attribute]} {
+        if {$attribute in {MASTER_DATA MASTER_CLOCK SHADOW_DATA COMPARE}} {
+            if {[dict size $delays] == 0} {
+                set delays [prediction $library $cell]
+            }
+            set value [dict get $delays $attribute]
+        } elseif {$attribute in $defined && [liberty::has $cell $attribute]} {
+            set value [liberty::attribute $cell $attribute]
+        } else {
             error "template [shown $path]: placeholder @$attribute@ is no user-defined attribute of cell $name"
         }
         append result [string range $template $start [expr {[lindex $span 0] - 1}]]
-        append result [liberty::attribute $cell $attribute]
+        append result $value
         set start [expr {[lindex $span 1] + 1}]
     }
     append result [string range $template $start end]
