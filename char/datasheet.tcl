@@ -44,6 +44,13 @@ proc commit {libdir} {
 # Figures
 #------------------------------------------------------------------------------
 
+# lookup point in the library's units
+proc point {library} {
+    global slew load
+    set time [liberty::scale $library time]
+    return [list [expr {$slew / $time}] [expr {$load / [liberty::scale $library capacitance]}]]
+}
+
 # nearest entry for ours, bilinear for the kit
 proc lookup {side table x {y ""}} {
     if {$side eq "ours"} {
@@ -139,8 +146,6 @@ proc rows {cell} {
 
 # one figure, empty where the cell lacks it
 proc figure {side library cell kind args} {
-    global slew load
-
     switch -- $kind {
         area {
             return [number %.3f [liberty::attribute $cell area]]
@@ -168,8 +173,11 @@ proc figure {side library cell kind args} {
             if {$timing eq ""} {
                 return ""
             }
-            set y [expr {$kind eq "delay" ? $load : $slew}]
-            set value [lookup $side [liberty::table $timing $table] $slew $y]
+            lassign [point $library] x y
+            if {$kind eq "constraint"} {
+                set y $x
+            }
+            set value [lookup $side [liberty::table $timing $table] $x $y]
             return [number %.3f [expr {$value * [liberty::scale $library time]}]]
         }
         energy {
@@ -180,7 +188,7 @@ proc figure {side library cell kind args} {
             }
             set femtojoule [expr {[liberty::scale $library capacitance] \
                 * [liberty::scale $library voltage] ** 2 * 1000}]
-            set value [lookup $side [liberty::table $group $table] $slew $load]
+            set value [lookup $side [liberty::table $group $table] {*}[point $library]]
             return [number %.2f [expr {$value * $femtojoule}]]
         }
     }
@@ -265,6 +273,95 @@ proc figure_section {number ours kits cell kit} {
     return $text
 }
 
+# clock-to-Q, setup and hold of a flip-flop beside the kit cell
+proc timing_section {ours kits cell kit} {
+    global corners slew load
+    set text [wrap "The $cell figures are the table entries nearest to an input slew\
+        of $slew ns and a load of $load pF, with no interpolation. The $kit\
+        figures are interpolated bilinearly in the kit's tables at exactly\
+        $slew ns and $load pF. Setup and hold are read in the same way at\
+        $slew ns on both pins. The clock-to-Q delay, setup and hold at the\
+        three corners are listed in the table below."]
+    append text "\n\n"
+
+    set rows {}
+    foreach row [rows [liberty::cell [lindex $ours 0] $cell]] {
+        lassign $row label unit kind name related type table
+        if {$kind eq "constraint" || ($kind eq "delay" && $table in {cell_rise cell_fall})} {
+            lappend rows $row
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "$cell has no clock-to-Q, setup or hold arc"
+    }
+
+    set body {}
+    foreach row $rows {
+        lassign $row label unit
+        foreach corner $corners library $ours kitLibrary $kits {
+            set figure [lrange $row 2 end]
+            set mine   [figure ours $library [liberty::cell $library $cell] {*}$figure]
+            set theirs [figure kit $kitLibrary [liberty::cell $kitLibrary $kit] {*}$figure]
+            if {$mine eq ""} {
+                error "no figure '$label' for $cell at $corner"
+            }
+            if {$theirs eq ""} {
+                set theirs n/a
+            }
+            lappend body [list $label $unit $corner $mine $theirs]
+        }
+    }
+    append text [list_table "38 8 18 18 18" [list Figure Unit Corner $cell $kit] $body]
+    return $text
+}
+
+# user-defined prediction attributes at every corner
+proc prediction_section {ours cell} {
+    global corners
+    set text [wrap "The prediction attributes of $cell in the Liberty files of the\
+        three corners are listed in the table below."]
+    append text "\n\n"
+
+    set body {}
+    foreach name {capture t_dly clk_to_err_pre} {
+        set row [list "``$name``" ns]
+        foreach library $ours {
+            set value [liberty::user_number $library [liberty::cell $library $cell] $name]
+            lappend row [number %.3f [expr {$value * [liberty::scale $library time]}]]
+        }
+        lappend body $row
+    }
+    append text [list_table "34 12 18 18 18" [concat Attribute Unit $corners] $body]
+    return $text
+}
+
+# area beside the kit cell and the kit assembly of the same function
+proc area_section {ours cell kit kitCells assembly} {
+    global corners
+    set areas [lmap library $ours {liberty::attribute [liberty::cell $library $cell] area}]
+    if {[llength [lsort -unique -real $areas]] != 1} {
+        error "area of $cell differs between the corners: [join $areas {, }]"
+    }
+    set kitArea [liberty::attribute [dict get $kitCells $kit] area]
+    set sum 0.0
+    foreach name $assembly {
+        set sum [expr {$sum + [liberty::attribute [dict get $kitCells $name] area]}]
+    }
+    set short [lmap name [lrange $assembly 1 end] {regsub {^sky130_fd_sc_hd__} $name ""}]
+    set parts "[lindex $assembly 0], [join [lrange $short 0 end-1] {, }] and [lindex $short end]"
+
+    set text [wrap "The area of $cell is listed in the table below beside that of\
+        $kit and that of an assembly of the kit cells $parts, as the kit's\
+        Liberty file at [lindex $corners 0] gives them."]
+    append text "\n\n"
+    set body [list \
+        [list $cell [number %.3f [lindex $areas 0]]] \
+        [list $kit [number %.3f $kitArea]] \
+        [list "$parts together" [number %.3f $sum]]]
+    append text [list_table "70 30" [list Cell "Area (um2)"] $body]
+    return $text
+}
+
 # Inline literals are kept whole, so that none spans two lines.
 proc wrap {text {width 75}} {
     set lines {}
@@ -287,7 +384,7 @@ proc wrap {text {width 75}} {
 # Template
 #------------------------------------------------------------------------------
 
-# kit cell, lines and figure section number
+# kit cell, kit assembly, kind, figure section number and lines
 proc read_template {path} {
     set lines [split [slurp $path template] \n]
 
@@ -299,40 +396,79 @@ proc read_template {path} {
     if {![regexp {^\.\. kit:\s*(\S+)\s*$} $kitLine -> kit]} {
         error "template [shown $path]: cannot read the kit cell from '$kitLine'"
     }
-    set lines [lreplace $lines [lindex $kits 0] [lindex $kits 0]]
+
+    set assembly {}
+    set assemblies [lsearch -all -regexp $lines {^\.\. assembly:}]
+    if {[llength $assemblies] > 1} {
+        error "template [shown $path] has [llength $assemblies] lines '.. assembly:', not one"
+    }
+    if {[llength $assemblies] == 1} {
+        set assemblyLine [lindex $lines [lindex $assemblies 0]]
+        regexp {^\.\. assembly:(.*)$} $assemblyLine -> names
+        set assembly [regexp -all -inline {\S+} $names]
+        if {[llength $assembly] < 2} {
+            error "template [shown $path]: '.. assembly:' must name at least two kit cells"
+        }
+    }
+    foreach index [lsort -integer -decreasing [concat $kits $assemblies]] {
+        set lines [lreplace $lines $index $index]
+    }
     while {[llength $lines] > 0 && [string trim [lindex $lines 0]] eq ""} {
         set lines [lrange $lines 1 end]
     }
 
-    foreach {match key} [regexp -all -inline {@(\w*)@} [join $lines \n]] {
-        if {$key ni {PINS FIGURES RUN}} {
+    # placeholders
+    set text [join $lines \n]
+    foreach {match key} [regexp -all -inline {@(\w*)@} $text] {
+        if {$key ni {PINS FIGURES RUN TIMING PREDICTION AREAS ERR_PRE_FORM}} {
             error "template [shown $path]: unknown placeholder $match"
         }
     }
-    foreach key {PINS FIGURES RUN} {
+    if {[string match *@ERR_PRE_FORM@* $text]} {
+        error "template [shown $path] still holds @ERR_PRE_FORM@; replace it with a\
+            paragraph on the form of ERR_PRE that the Liberty files use and the checks accept"
+    }
+    set flipflop [regexp {@(TIMING|PREDICTION|AREAS)@} $text]
+    if {$flipflop} {
+        set keys {PINS RUN TIMING PREDICTION AREAS}
+    } else {
+        set keys {PINS FIGURES RUN}
+    }
+    foreach key $keys {
         set found [lsearch -all -regexp $lines "^\\s*@$key@\\s*\$"]
-        set count [regexp -all "@$key@" [join $lines \n]]
+        set count [regexp -all "@$key@" $text]
         if {[llength $found] != 1 || $count != 1} {
             error "template [shown $path] needs @$key@ once on a line of its own"
         }
     }
+    if {$flipflop && [string match *@FIGURES@* $text]} {
+        error "template [shown $path] holds @FIGURES@ beside @TIMING@, @PREDICTION@ and @AREAS@"
+    }
+    if {$flipflop && [llength $assembly] == 0} {
+        error "template [shown $path] needs a line '.. assembly: NAME NAME ...' for @AREAS@"
+    }
+    if {!$flipflop && [llength $assembly] > 0} {
+        error "template [shown $path] has a line '.. assembly:' but no @AREAS@"
+    }
 
     # number of the section that holds the figures
     set number ""
-    set previous ""
-    foreach line $lines {
-        if {[regexp {^=+$} $line] && [regexp {^(\d+)\s+\S} $previous -> found]} {
-            set number $found
+    if {!$flipflop} {
+        set previous ""
+        foreach line $lines {
+            if {[regexp {^=+$} $line] && [regexp {^(\d+)\s+\S} $previous -> found]} {
+                set number $found
+            }
+            if {[string trim $line] eq "@FIGURES@"} {
+                break
+            }
+            set previous $line
         }
-        if {[string trim $line] eq "@FIGURES@"} {
-            break
+        if {$number eq ""} {
+            error "template [shown $path]: @FIGURES@ is under no numbered section"
         }
-        set previous $line
     }
-    if {$number eq ""} {
-        error "template [shown $path]: @FIGURES@ is under no numbered section"
-    }
-    return [list $kit $number $lines]
+    return [dict create kit $kit assembly $assembly flipflop $flipflop number $number lines $lines]
 }
 
 #------------------------------------------------------------------------------
@@ -346,7 +482,8 @@ proc main {arguments} {
     }
     lassign $arguments cell templatePath libdir out
 
-    lassign [read_template $templatePath] kit number lines
+    set template [read_template $templatePath]
+    set kit      [dict get $template kit]
 
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set; it must name the folder that holds sky130A"
@@ -381,12 +518,25 @@ proc main {arguments} {
     set tt [lindex $ours 0]
     set filled [dict create \
         PINS    [pin_table $tt [liberty::cell $tt $cell]] \
-        FIGURES [figure_section $number $ours $kits $cell $kit] \
         RUN     [wrap "The figures of $cell were taken from the Liberty files\
             that ``make char`` wrote to [shown $libdir]/ and that commit $hash\
             holds, and this page was written from them by ``make datasheets``."]]
+    if {[dict get $template flipflop]} {
+        set assembly [dict get $template assembly]
+        set kitPath  [file join $kitDirectory sky130_fd_sc_hd__[lindex $corners 0].lib]
+        set kitCells {}
+        foreach name [lsort -unique [concat [list $kit] $assembly]] {
+            dict set kitCells $name [liberty::cell [liberty::read_cell $kitPath $name] $name]
+        }
+        dict set filled TIMING     [timing_section $ours $kits $cell $kit]
+        dict set filled PREDICTION [prediction_section $ours $cell]
+        dict set filled AREAS      [area_section $ours $cell $kit $kitCells $assembly]
+    } else {
+        dict set filled FIGURES [figure_section [dict get $template number] $ours $kits $cell $kit]
+    }
+
     set body {}
-    foreach line $lines {
+    foreach line [dict get $template lines] {
         if {[regexp {^\s*@(\w+)@\s*$} $line -> key]} {
             lappend body [dict get $filled $key]
         } else {

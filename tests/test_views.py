@@ -986,6 +986,186 @@ def test_bad_datasheet_input_fails_and_writes_nothing(tmp_path, case, message):
 
 
 #------------------------------------------------------------------------------
+# Canary datasheet
+#------------------------------------------------------------------------------
+
+CANARY_SHEET = TEMPLATES / "canary_dff_1.rst"
+ASSEMBLY     = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1",
+                "sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__dlygate4sd3_1"]
+FORM         = "ERR_PRE is an output with a constant function and no timing group."
+
+
+def canary_repo(path, files=None):
+    files = files or CANARY
+    (path / "lib").mkdir(parents=True)
+    for corner in CORNERS:
+        (path / "lib" / f"canary_{corner}.lib").write_text(pathlib.Path(files[corner]).read_text())
+    subprocess.run(GIT + ["init", "-q", str(path)], check=True)
+    subprocess.run(GIT + ["-C", str(path), "add", "lib"], check=True)
+    subprocess.run(GIT + ["-C", str(path), "commit", "-q", "-m", "Liberty files"], check=True)
+    return path
+
+
+def canary_template(path, old="@ERR_PRE_FORM@", new=FORM):
+    content = CANARY_SHEET.read_text()
+    assert old in content
+    path.write_text(content.replace(old, new))
+    return path
+
+
+@pytest.fixture(scope="module")
+def canary_sheet(tmp_path_factory):
+    repo = canary_repo(tmp_path_factory.mktemp("canary"))
+    template = canary_template(repo / "canary_dff_1.rst")
+    out = repo / "doc" / "canary_dff_1.rst"
+    result = datasheet("canary_dff_1", template, repo / "lib", out)
+    assert result.returncode == 0, result.stderr
+    return out.read_text()
+
+
+def list_tables(content):
+    """Rows of every list-table, in order of the page."""
+    found = []
+    for block in re.findall(r"^\.\. list-table::\n(?:   :.*\n)+\n((?:   \* -.*\n|     -.*\n)+)", content + "\n", re.M):
+        rows = []
+        for line in block.splitlines():
+            if line.startswith("   * -"):
+                rows.append([line[6:].strip()])
+            else:
+                rows[-1].append(line[6:].strip())
+        found.append(rows)
+    return found
+
+
+def test_canary_sheet_timing_is_ours_beside_the_kit(canary_sheet):
+    pins, timing, prediction, areas = list_tables(canary_sheet)
+    assert timing[0] == ["Figure", "Unit", "Corner", "canary_dff_1", "sky130_fd_sc_hd__dfxtp_1"]
+
+    expected = []
+    for label, kind, table, target in [
+            ("Delay CLK (rising edge) to Q, rise", "rising_edge", "cell_rise", LOAD),
+            ("Delay CLK (rising edge) to Q, fall", "rising_edge", "cell_fall", LOAD),
+            ("Setup of D to CLK (rising edge), rise", "setup_rising", "rise_constraint", SLEW),
+            ("Setup of D to CLK (rising edge), fall", "setup_rising", "fall_constraint", SLEW),
+            ("Hold of D to CLK (rising edge), rise", "hold_rising", "rise_constraint", SLEW),
+            ("Hold of D to CLK (rising edge), fall", "hold_rising", "fall_constraint", SLEW)]:
+        pin = "Q" if kind == "rising_edge" else "D"
+        for corner in CORNERS:
+            ours = lookup(canary_library(corner), pin, "CLK", kind, table)
+            kit_pin = kit_cell(corner, "sky130_fd_sc_hd__dfxtp_1").get_group("pin", pin)
+            timing_group = [t for t in kit_pin.get_groups("timing") if text(t["timing_type"]) == kind][0]
+            theirs = bilinear(timing_group.get_group(table), SLEW, target)
+            expected.append([label, "ns", corner, f"{ours:.3f}", f"{theirs:.3f}"])
+    assert [row[:4] for row in timing[1:]] == [row[:4] for row in expected]
+    for row, want in zip(timing[1:], expected):
+        assert float(row[4]) == pytest.approx(float(want[4]), abs=1e-3)
+
+
+def test_canary_sheet_prediction_takes_each_corner(canary_sheet):
+    prediction = list_tables(canary_sheet)[2]
+    assert prediction[0] == ["Attribute", "Unit"] + CORNERS
+    rows = {row[0]: row[2:] for row in prediction[1:]}
+    assert list(rows) == ["``capture``", "``t_dly``", "``clk_to_err_pre``"]
+    for corner_index, corner in enumerate(CORNERS):
+        t_dly, capture, clk_to_err_pre = prediction_of(canary_library(corner))
+        assert rows["``t_dly``"][corner_index] == f"{t_dly:.3f}"
+        assert rows["``capture``"][corner_index] == f"{capture:.3f}"
+        assert rows["``clk_to_err_pre``"][corner_index] == f"{clk_to_err_pre:.3f}"
+
+
+def test_canary_sheet_area_beside_the_kit(canary_sheet):
+    areas = list_tables(canary_sheet)[3]
+    kit_area = float(kit_cell("tt_025C_1v80", "sky130_fd_sc_hd__dfxtp_1")["area"])
+    total = sum(float(kit_cell("tt_025C_1v80", name)["area"]) for name in ASSEMBLY)
+    assert f"{kit_area:.2f}" == "20.02" and f"{total:.1f}" == "53.8"
+    assert areas == [["Cell", "Area (um2)"],
+                     ["canary_dff_1", "41.290"],
+                     ["sky130_fd_sc_hd__dfxtp_1", f"{kit_area:.3f}"],
+                     ["sky130_fd_sc_hd__dfxtp_1, dlxtp_1, xor2_1 and dlygate4sd3_1 together", f"{total:.3f}"]]
+
+
+def test_canary_sheet_pins_run_and_form(canary_sheet):
+    pins = list_tables(canary_sheet)[0]
+    assert [row[0] for row in pins[1:]] == ["CLK", "D", "ERR_PRE", "Q"]
+    assert pins[3][3] == "``0``" and pins[4][3] == "``IQ``"
+    assert "6 ERR_PRE in Liberty\n====================\n\n" + FORM in canary_sheet
+    assert re.search(r"that ``make char`` wrote to lib/ and that commit [0-9a-f]{7,} holds",
+                     " ".join(canary_sheet.split()))
+    assert "@" not in canary_sheet and ".. kit:" not in canary_sheet and ".. assembly:" not in canary_sheet
+
+
+def test_canary_sheet_in_ps_equals_the_one_in_ns(tmp_path, canary_sheet):
+    repo = canary_repo(tmp_path / "repo", dict(CANARY, tt_025C_1v80=CANARY_PS))
+    out = tmp_path / "sheet.rst"
+    result = datasheet("canary_dff_1", canary_template(tmp_path / "canary_dff_1.rst"), repo / "lib", out)
+    assert result.returncode == 0, result.stderr
+    assert list_tables(out.read_text()) == list_tables(canary_sheet)
+
+
+def test_canary_template_waits_for_the_err_pre_form(tmp_path):
+    repo = canary_repo(tmp_path / "repo")
+    out = tmp_path / "sheet.rst"
+    result = datasheet("canary_dff_1", CANARY_SHEET, repo / "lib", out)
+    assert result.returncode != 0
+    assert "still holds @ERR_PRE_FORM@" in result.stderr
+    assert not out.exists()
+
+
+def kit_subset(tmp_path, corners):
+    root = tmp_path / "pdk"
+    folder = root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    folder.mkdir(parents=True)
+    for corner in corners:
+        (folder / f"sky130_fd_sc_hd__{corner}.lib").symlink_to(kit_file(corner))
+    return root
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no assembly line", "needs a line '.. assembly: NAME NAME ...' for @AREAS@"),
+    ("two assembly lines", "has 2 lines '.. assembly:', not one"),
+    ("assembly of one cell", "'.. assembly:' must name at least two kit cells"),
+    ("missing assembly cell", "no cell 'sky130_fd_sc_hd__nocell'"),
+    ("no timing line", "needs @TIMING@ once on a line of its own"),
+    ("figures beside timing", "holds @FIGURES@ beside @TIMING@, @PREDICTION@ and @AREAS@"),
+    ("area differs", "area of canary_dff_1 differs between the corners: 41.290, 41.291, 41.290"),
+    ("attribute missing at ss", "no attribute 't_dly' in cell (\"canary_dff_1\")"),
+    ("kit corner absent", "no kit Liberty file for ff_n40C_1v95 under PDK_ROOT"),
+])
+def test_bad_canary_sheet_input_fails_and_writes_nothing(tmp_path, case, message):
+    files = dict(CANARY)
+    template = canary_template(tmp_path / "canary_dff_1.rst")
+    env = None
+    content = template.read_text()
+    assembly = ".. assembly: " + " ".join(ASSEMBLY) + "\n"
+    if case == "no assembly line":
+        template.write_text(content.replace(assembly, ""))
+    elif case == "two assembly lines":
+        template.write_text(content.replace(assembly, assembly + assembly))
+    elif case == "assembly of one cell":
+        template.write_text(content.replace(assembly, ".. assembly: sky130_fd_sc_hd__dfxtp_1\n"))
+    elif case == "missing assembly cell":
+        template.write_text(content.replace("sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__nocell"))
+    elif case == "no timing line":
+        template.write_text(content.replace("@TIMING@", ""))
+    elif case == "figures beside timing":
+        template.write_text(content.replace("@TIMING@", "@TIMING@\n\n@FIGURES@"))
+    elif case in ("area differs", "attribute missing at ss"):
+        changed = tmp_path / "ss.lib"
+        old, new = (("area : 41.290;", "area : 41.291;") if case == "area differs"
+                    else ("        t_dly : 0.391;\n", ""))
+        changed.write_text(CANARY["ss_100C_1v60"].read_text().replace(old, new))
+        files["ss_100C_1v60"] = changed
+    elif case == "kit corner absent":
+        env = dict(os.environ, PDK_ROOT=str(kit_subset(tmp_path, CORNERS[:2])))
+    repo = canary_repo(tmp_path / "repo", files)
+    out = tmp_path / "doc" / "sheet.rst"
+    result = datasheet("canary_dff_1", template, repo / "lib", out, env)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "doc").exists()
+
+
+#------------------------------------------------------------------------------
 # Committed datasheets
 #------------------------------------------------------------------------------
 
