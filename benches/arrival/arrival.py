@@ -1,0 +1,132 @@
+#------------------------------------------------------------------------------
+# arrival.py   D-arrival sweep tables and their thresholds
+#------------------------------------------------------------------------------
+
+import math
+import pathlib
+import re
+
+HEADER = ("edge", "arrival_ps", "captured", "predicted")
+EDGES  = ("rise", "fall")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class TableError(Exception):
+    pass
+
+
+#------------------------------------------------------------------------------
+# Reading and writing
+#------------------------------------------------------------------------------
+
+def parse(text, source="sweep table"):
+    """Points of each D edge as (arrival_ps, captured, predicted)."""
+    lines = text.splitlines()
+    if not lines:
+        raise TableError(f"{source}: empty")
+    if tuple(lines[0].split()) != HEADER:
+        raise TableError(f"{source}:1: header must be '{' '.join(HEADER)}', got '{lines[0]}'")
+
+    table = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != 4:
+            raise TableError(f"{source}:{number}: expected 4 fields, got '{line}'")
+        edge, arrival, captured, predicted = fields
+        if edge not in EDGES:
+            raise TableError(f"{source}:{number}: edge must be rise or fall, got '{edge}'")
+        if not NUMBER.match(arrival):
+            raise TableError(f"{source}:{number}: arrival_ps is not a number, got '{arrival}'")
+        for name, flag in (("captured", captured), ("predicted", predicted)):
+            if flag not in ("0", "1"):
+                raise TableError(f"{source}:{number}: {name} must be 0 or 1, got '{flag}'")
+        value = float(arrival)
+        points = table.setdefault(edge, [])
+        if any(point[0] == value for point in points):
+            raise TableError(f"{source}:{number}: second {edge} point at {arrival} ps")
+        points.append((value, int(captured), int(predicted)))
+    return table
+
+
+def read(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"no sweep table {path}")
+    return parse(path.read_text(), str(path))
+
+
+def ps(value):
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def format_table(rows):
+    """Text of a table from rows of edge, arrival_ps, captured, predicted."""
+    lines = [" ".join(HEADER)]
+    for edge, arrival, captured, predicted in rows:
+        lines.append(f"{edge} {ps(arrival)} {captured} {predicted}")
+    return "\n".join(lines) + "\n"
+
+
+#------------------------------------------------------------------------------
+# Thresholds
+#------------------------------------------------------------------------------
+
+def last_of_first_run(ordered, holds, what, edge):
+    """Arrival of the last point, counted from the earliest D, of the run
+    in which holds() is true, with no such point after the run."""
+    count = 0
+    while count < len(ordered) and holds(ordered[count]):
+        count += 1
+    if count == 0:
+        raise TableError(f"{edge}: {what} does not hold at the earliest arrival "
+                         f"({ps(ordered[0][0])} ps), so its threshold is outside the sweep")
+    if count == len(ordered):
+        raise TableError(f"{edge}: {what} holds down to the latest arrival "
+                         f"({ps(ordered[-1][0])} ps), so its threshold is outside the sweep")
+    for point in ordered[count:]:
+        if holds(point):
+            raise TableError(f"{edge}: {what} is not monotonic, it fails at "
+                             f"{ps(ordered[count][0])} ps and holds again at {ps(point[0])} ps")
+    return ordered[count - 1][0]
+
+
+def thresholds(points, edge):
+    """pre_edge and capture (ps) of one D edge."""
+    ordered = sorted(points, key=lambda point: -point[0])
+    if len(ordered) < 2:
+        raise TableError(f"{edge}: {len(ordered)} points, no transition can lie inside")
+    capture = last_of_first_run(ordered, lambda point: point[1] == 1, "capture", edge)
+    pre_edge = last_of_first_run(ordered, lambda point: point[1] == 1 and point[2] == 0,
+                                 "capture without prediction", edge)
+    return {"pre_edge": pre_edge, "capture": capture}
+
+
+def extract(table):
+    """pre_edge and capture of both D edges."""
+    result = {}
+    for edge in EDGES:
+        if edge not in table:
+            raise TableError(f"no {edge} points in the sweep table")
+        result[edge] = thresholds(table[edge], edge)
+    return result
+
+
+#------------------------------------------------------------------------------
+# Comparison
+#------------------------------------------------------------------------------
+
+def disagreements(first, second, t_dly_ps, fraction=0.1):
+    """Thresholds of two extractions further apart than fraction * t_dly."""
+    if not (math.isfinite(t_dly_ps) and t_dly_ps > 0):
+        raise TableError(f"t_dly must be a positive number of ps, got {t_dly_ps}")
+    limit = fraction * t_dly_ps
+    found = []
+    for edge in EDGES:
+        for figure in ("pre_edge", "capture"):
+            a, b = first[edge][figure], second[edge][figure]
+            # a part in 1e9 absorbs the rounding of ns to ps
+            if abs(a - b) > limit * (1 + 1e-9):
+                found.append(f"{edge} {figure}: {ps(a)} ps against {ps(b)} ps, "
+                             f"{ps(abs(a - b))} ps apart, limit {ps(limit)} ps")
+    return found

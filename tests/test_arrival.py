@@ -1,0 +1,349 @@
+#------------------------------------------------------------------------------
+# test_arrival.py   D-arrival sweep tables, thresholds and the Icarus sweep
+#------------------------------------------------------------------------------
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT   = pathlib.Path(__file__).resolve().parent.parent
+CASES  = ROOT / "tests" / "cases"
+BENCH  = ROOT / "benches" / "arrival"
+MODEL  = ROOT / "char" / "templates" / "canary_dff_1.v"
+SAMPLE = CASES / "canary_tt_sample.lib"
+SS     = CASES / "canary_ss_sample.lib"
+
+# R5 inputs: the ngspice sweep of the extracted cell and the committed Liberty
+SPICE_TABLE   = ROOT / "build" / "arrival" / "tt_025C_1v80" / "canary_dff_1.table"
+TYPICAL       = ROOT / "lib" / "canary_tt_025C_1v80.lib"
+
+sys.path.insert(0, str(BENCH))
+import arrival  # noqa: E402
+import icarus   # noqa: E402
+
+
+def table(*rows):
+    return "edge arrival_ps captured predicted\n" + "".join(f"{row}\n" for row in rows)
+
+
+# capture 100 ps and pre_edge 300 ps for a rising D, 150 and 250 for a falling one
+RISE = ["rise 400 1 0", "rise 300 1 0", "rise 200 1 1", "rise 100 1 1", "rise 0 0 0", "rise -100 0 0"]
+FALL = ["fall 400 1 0", "fall 250 1 0", "fall 200 1 1", "fall 150 1 1", "fall 50 0 0"]
+GOOD = {"rise": {"pre_edge": 300.0, "capture": 100.0}, "fall": {"pre_edge": 250.0, "capture": 150.0}}
+
+
+#------------------------------------------------------------------------------
+# Thresholds
+#------------------------------------------------------------------------------
+
+def test_thresholds_of_each_edge():
+    assert arrival.extract(arrival.parse(table(*RISE, *FALL))) == GOOD
+
+
+def test_thresholds_do_not_depend_on_line_order():
+    assert arrival.extract(arrival.parse(table(*reversed(FALL), *reversed(RISE)))) == GOOD
+    mixed = [line for pair in zip(RISE, FALL) for line in pair] + RISE[len(FALL):]
+    assert arrival.extract(arrival.parse(table(*mixed))) == GOOD
+
+
+def test_larger_thresholds_on_either_edge():
+    swapped = [line.replace("rise", "edge").replace("fall", "rise").replace("edge", "fall")
+               for line in RISE + FALL]
+    found = arrival.extract(arrival.parse(table(*swapped)))
+    assert found == {"rise": GOOD["fall"], "fall": GOOD["rise"]}
+
+
+def test_empty_window_gives_pre_edge_at_capture():
+    found = arrival.extract(arrival.parse(table(
+        "rise 20 1 0", "rise 10 1 0", "rise 0 0 0", "fall 20 1 0", "fall 10 0 0")))
+    assert found == {"rise": {"pre_edge": 10.0, "capture": 10.0},
+                     "fall": {"pre_edge": 20.0, "capture": 20.0}}
+
+
+def test_thresholds_at_the_ends_of_the_sweep():
+    # only the latest arrival fails, and only the earliest is free of ERR_PRE
+    found = arrival.extract(arrival.parse(table(
+        "rise 30 1 0", "rise 20 1 1", "rise 10 1 1", "rise 0 0 0",
+        "fall 30 1 0", "fall 20 1 1", "fall 10 1 1", "fall 0 0 1")))
+    assert found["rise"] == {"pre_edge": 30.0, "capture": 10.0}
+    assert found["fall"] == {"pre_edge": 30.0, "capture": 10.0}
+
+
+def test_fractional_and_negative_arrivals():
+    found = arrival.extract(arrival.parse(table(
+        "rise 12.5 1 0", "rise -0.5 1 1", "rise -40.25 0 0",
+        "fall 1e2 1 0", "fall -1.5e1 1 0", "fall -20 0 0")))
+    assert found == {"rise": {"pre_edge": 12.5, "capture": -0.5},
+                     "fall": {"pre_edge": -15.0, "capture": -15.0}}
+
+
+@pytest.mark.parametrize("rows, message", [
+    # capture holds again below a failure
+    (["rise 300 1 0", "rise 200 0 0", "rise 100 1 0", "rise 0 0 0"],
+     "rise: capture is not monotonic, it fails at 200 ps and holds again at 100 ps"),
+    # capture without prediction holds again below the window
+    (["rise 300 1 0", "rise 200 1 1", "rise 100 1 0", "rise 0 0 0"],
+     "rise: capture without prediction is not monotonic, it fails at 200 ps and holds again at 100 ps"),
+    # the earliest arrival already predicts, so pre_edge lies before the sweep
+    (["rise 300 1 1", "rise 200 1 1", "rise 0 0 0"],
+     "rise: capture without prediction does not hold at the earliest arrival (300 ps)"),
+    # every arrival is captured
+    (["rise 300 1 0", "rise 200 1 1", "rise 100 1 1"],
+     "rise: capture holds down to the latest arrival (100 ps)"),
+    # no arrival is captured
+    (["rise 300 0 0", "rise 200 0 0"],
+     "rise: capture does not hold at the earliest arrival (300 ps)"),
+    (["rise 300 1 0"], "rise: 1 points, no transition can lie inside"),
+])
+def test_unusable_patterns_fail(rows, message):
+    with pytest.raises(arrival.TableError) as error:
+        arrival.extract(arrival.parse(table(*rows, *FALL)))
+    assert message in str(error.value)
+
+
+@pytest.mark.parametrize("rows", [RISE, FALL])
+def test_missing_edge_fails(rows):
+    parsed = arrival.parse(table(*rows))
+    with pytest.raises(arrival.TableError, match="no (rise|fall) points in the sweep table"):
+        arrival.extract(parsed)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("edge arrival captured predicted\nrise 0 1 0\n", "header must be 'edge arrival_ps captured predicted'"),
+    ("rise 400 1 0\nrise 0 0 0\n", "header must be"),
+    (table("rise 400 1"), ":2: expected 4 fields, got 'rise 400 1'"),
+    (table("rise 400 1 0 0"), ":2: expected 4 fields"),
+    (table("rise 400 1 0", ""), ":3: expected 4 fields, got ''"),
+    (table("up 400 1 0"), ":2: edge must be rise or fall, got 'up'"),
+    (table("rise 4OO 1 0"), ":2: arrival_ps is not a number, got '4OO'"),
+    (table("rise nan 1 0"), "arrival_ps is not a number, got 'nan'"),
+    (table("rise inf 1 0"), "arrival_ps is not a number, got 'inf'"),
+    (table("rise 400 x 0"), ":2: captured must be 0 or 1, got 'x'"),
+    (table("rise 400 1 2"), ":2: predicted must be 0 or 1, got '2'"),
+    (table("rise 400 1 0", "fall 400 1 0", "rise 400.0 1 0"), ":4: second rise point at 400.0 ps"),
+])
+def test_garbled_table_fails(text, message):
+    with pytest.raises(arrival.TableError) as error:
+        arrival.parse(text, "sweep")
+    assert message in str(error.value)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(arrival.TableError, match="no sweep table"):
+        arrival.read(tmp_path / "none.table")
+
+
+def test_table_text_reads_back():
+    rows = [("rise", 112.0, 1, 0), ("rise", -0.5, 0, 0), ("fall", 12.25, 1, 1), ("fall", -0.0001, 0, 0)]
+    text = arrival.format_table(rows)
+    assert text == "edge arrival_ps captured predicted\nrise 112 1 0\nrise -0.5 0 0\nfall 12.25 1 1\nfall 0 0 0\n"
+    assert arrival.parse(text) == {"rise": [(112.0, 1, 0), (-0.5, 0, 0)], "fall": [(12.25, 1, 1), (0.0, 0, 0)]}
+
+
+#------------------------------------------------------------------------------
+# Comparison
+#------------------------------------------------------------------------------
+
+def shifted(edge, figure, amount):
+    result = {key: dict(value) for key, value in GOOD.items()}
+    result[edge][figure] += amount
+    return result
+
+
+@pytest.mark.parametrize("edge", arrival.EDGES)
+@pytest.mark.parametrize("figure", ["pre_edge", "capture"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_comparison_limit_is_ten_percent_of_t_dly(edge, figure, sign):
+    # 10% of 243 ps is 24.3 ps
+    assert arrival.disagreements(shifted(edge, figure, sign * 24.3), GOOD, 243.0) == []
+    assert arrival.disagreements(GOOD, shifted(edge, figure, sign * 24.3), 243.0) == []
+    past = arrival.disagreements(shifted(edge, figure, sign * 24.31), GOOD, 243.0)
+    assert len(past) == 1 and past[0].startswith(f"{edge} {figure}:")
+    assert len(arrival.disagreements(GOOD, shifted(edge, figure, sign * 24.31), 243.0)) == 1
+
+
+@pytest.mark.parametrize("t_dly", [0.0, -243.0, float("nan"), float("inf")])
+def test_comparison_without_a_positive_t_dly_fails(t_dly):
+    with pytest.raises(arrival.TableError, match="t_dly must be a positive number"):
+        arrival.disagreements(GOOD, GOOD, t_dly)
+
+
+#------------------------------------------------------------------------------
+# Icarus sweep
+#------------------------------------------------------------------------------
+
+def model_of(liberty, tmp_path):
+    out = tmp_path / "canary_dff_1.v"
+    result = subprocess.run(["tclsh", str(ROOT / "char" / "verilog.tcl"), str(liberty), "canary_dff_1",
+                             str(MODEL), str(out)], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def t_dly_ps(liberty):
+    script = (f"source {ROOT / 'char' / 'libread.tcl'}\n"
+              f"if {{[catch {{set lib [liberty::read {liberty}]\n"
+              "puts [expr {[liberty::user_number $lib [liberty::cell $lib canary_dff_1] t_dly]"
+              " * [liberty::scale $lib time] * 1000}]} message]} {puts stderr $message; exit 1}\n")
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return float(result.stdout)
+
+
+@pytest.mark.parametrize("liberty, pre_edge, capture", [
+    (SAMPLE, 355.0, 112.0),   # capture 0.112 ns, t_dly 0.243 ns
+    (SS,     578.0, 187.0),   # capture 0.187 ns, t_dly 0.391 ns
+])
+def test_icarus_thresholds_are_the_model_delays(tmp_path, liberty, pre_edge, capture):
+    model = model_of(liberty, tmp_path)
+    rows = icarus.sweep(model, "canary_dff_1", range(-100, 701), tmp_path / "run")
+    found = arrival.extract(arrival.parse(arrival.format_table(rows)))
+    expected = {"pre_edge": pre_edge, "capture": capture}
+    assert found == {"rise": expected, "fall": expected}
+
+
+def test_icarus_sweep_captures_a_borrowed_d(tmp_path):
+    liberty = tmp_path / "borrow.lib"
+    liberty.write_text(SAMPLE.read_text().replace("capture : 0.112;", "capture : -0.040;")
+                       .replace("t_dly : 0.243;", "t_dly : 0.090;"))
+    model = model_of(liberty, tmp_path)
+    rows = icarus.sweep(model, "canary_dff_1", [-41, -40, -39, 49, 50, 51], tmp_path / "run")
+    assert [row[2:] for row in rows if row[0] == "rise"] == [(0, 0), (1, 1), (1, 1), (1, 1), (1, 0), (1, 0)]
+    assert [row[2:] for row in rows if row[0] == "fall"] == [(0, 0), (1, 1), (1, 1), (1, 1), (1, 0), (1, 0)]
+
+
+def test_icarus_command_writes_the_table(tmp_path):
+    model = model_of(SAMPLE, tmp_path)
+    out = tmp_path / "arrival" / "canary_dff_1.icarus.table"
+    result = subprocess.run([sys.executable, str(BENCH / "icarus.py"), str(model), "canary_dff_1", str(out),
+                             "--points=-100:500:10"], capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "rise: pre_edge 360 ps, capture 120 ps\nfall: pre_edge 360 ps, capture 120 ps\n"
+    lines = out.read_text().splitlines()
+    assert lines[0] == "edge arrival_ps captured predicted"
+    assert lines[1:4] == ["rise -100 0 0", "rise -90 0 0", "rise -80 0 0"]
+    assert len(lines) == 1 + 2 * 61
+
+    # arrivals taken from another table
+    again = tmp_path / "again.table"
+    result = subprocess.run([sys.executable, str(BENCH / "icarus.py"), str(model), "canary_dff_1", str(again),
+                             "--like", str(out)], capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert again.read_text() == out.read_text()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("arrival before the low phase", "arrival 3000 ps is outside the CLK phases"),
+    ("arrival after the high phase", "arrival -3000 ps is outside the CLK phases"),
+    ("no arrivals", "no arrivals to sweep"),
+    ("missing model", "no model"),
+    ("wrong module", "iverilog failed"),
+    ("low phase shorter than the shadow delay", "after a cycle at D = 0"),
+    ("no iverilog", "iverilog is not on PATH"),
+])
+def test_icarus_sweep_failures(tmp_path, monkeypatch, case, message):
+    model = model_of(SAMPLE, tmp_path)
+    cell, arrivals, low = "canary_dff_1", [0, 100], icarus.LOW
+    if case == "arrival before the low phase":
+        arrivals = [3000]
+    elif case == "arrival after the high phase":
+        arrivals = [-3000]
+    elif case == "no arrivals":
+        arrivals = []
+    elif case == "missing model":
+        model = tmp_path / "none.v"
+    elif case == "wrong module":
+        cell = "secanary_dff_1"
+    elif case == "low phase shorter than the shadow delay":
+        low = 0.3
+        arrivals = [0]
+    elif case == "no iverilog":
+        monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    with pytest.raises(icarus.SweepError) as error:
+        icarus.sweep(model, cell, arrivals, tmp_path / "run", low=low)
+    assert message in str(error.value)
+
+
+POINTS = [("rise", 100.0), ("fall", 100.0)]
+OUTPUT = ["settled 0 0 0", "point 0 1 1", "settled 1 1 0", "point 1 1 0", "done 2",
+          "bench.v:68: $finish called at 24000000 (1fs)"]
+
+
+def test_bench_output_gives_captured_and_predicted():
+    assert icarus.results("\n".join(OUTPUT), POINTS) == [("rise", 100.0, 1, 1), ("fall", 100.0, 0, 0)]
+
+
+@pytest.mark.parametrize("index, line, message", [
+    (1, "point 0 x 1", "point 0: Q x and ERR_PRE 1 at the falling edge"),
+    (1, "point 0 1 z", "point 0: Q 1 and ERR_PRE z at the falling edge"),
+    (0, "settled 0 0 1", "point 0: Q 0 and ERR_PRE 1 after a cycle at D = 0"),
+    (2, "settled 1 0 0", "point 1: Q 0 and ERR_PRE 0 after a cycle at D = 1"),
+    (3, "point 0 0 0", "bench output out of order: point 0 0 0"),
+    (2, "point 1 1 0", "bench output out of order: point 1 1 0"),
+    (4, "done 3", "bench ran 3 of 2 points"),
+    (4, "", "unparsed bench output: "),
+    (4, "error unreadable points file after 1 points", "bench: error unreadable points file"),
+    (5, "VCD warning", "unparsed bench output: VCD warning"),
+])
+def test_garbled_bench_output_fails(index, line, message):
+    output = OUTPUT[:index] + [line] + OUTPUT[index + 1:]
+    with pytest.raises(icarus.SweepError) as error:
+        icarus.results("\n".join(output), POINTS)
+    assert message in str(error.value)
+
+
+def test_bench_output_without_done_fails():
+    with pytest.raises(icarus.SweepError, match="bench stopped after 2 of 2 points"):
+        icarus.results("\n".join(OUTPUT[:4]), POINTS)
+
+
+@pytest.mark.parametrize("points", ["0:100", "100:0:10", "0:100:0", "a:b:c", "0:100:2.5"])
+def test_icarus_command_with_bad_points_fails(tmp_path, points):
+    out = tmp_path / "out.table"
+    result = subprocess.run([sys.executable, str(BENCH / "icarus.py"), str(tmp_path / "model.v"),
+                             "canary_dff_1", str(out), f"--points={points}"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "icarus.py:" in result.stderr
+    assert not out.exists()
+
+
+#------------------------------------------------------------------------------
+# R5: Icarus against ngspice
+#------------------------------------------------------------------------------
+
+def r5_disagreements(spice_path, liberty, workdir):
+    """Thresholds of the Icarus sweep of the model of a Liberty file, at the
+    ngspice table's arrivals, that differ from ngspice by over 10% of t_dly."""
+    spice = arrival.read(spice_path)
+    arrivals = sorted({point[0] for points in spice.values() for point in points})
+    rows = icarus.sweep(model_of(liberty, workdir), "canary_dff_1", arrivals, workdir / "run")
+    (workdir / "canary_dff_1.icarus.table").write_text(arrival.format_table(rows))
+    found = arrival.extract(arrival.parse(arrival.format_table(rows)))
+    return arrival.disagreements(found, arrival.extract(spice), t_dly_ps(liberty))
+
+
+def test_r5_comparison_within_ten_percent_passes(tmp_path):
+    assert r5_disagreements(CASES / "arrival_ngspice_within.table", SAMPLE, tmp_path) == []
+
+
+def test_r5_comparison_past_ten_percent_fails(tmp_path):
+    # Icarus reads 360 and 120 ps on this 10 ps grid, and 10% of t_dly is 24.3 ps.
+    found = r5_disagreements(CASES / "arrival_ngspice_past.table", SAMPLE, tmp_path)
+    assert found == ["rise capture: 120 ps against 150 ps, 30 ps apart, limit 24.3 ps",
+                     "fall pre_edge: 360 ps against 390 ps, 30 ps apart, limit 24.3 ps"]
+
+
+def test_r5_comparison_without_a_table_fails(tmp_path):
+    with pytest.raises(arrival.TableError, match="no sweep table"):
+        r5_disagreements(tmp_path / "canary_dff_1.table", SAMPLE, tmp_path)
+
+
+def test_r5_icarus_and_ngspice_thresholds_agree(tmp_path):
+    assert SPICE_TABLE.is_file(), (
+        f"no ngspice sweep table {SPICE_TABLE.relative_to(ROOT)}; the ngspice D-arrival bench writes it")
+    assert r5_disagreements(SPICE_TABLE, TYPICAL, tmp_path) == []

@@ -51,6 +51,17 @@ After a change to lib/, the datasheets are written again from the committed
 Liberty files with `make datasheets`, which needs lib/ to be committed
 first because each datasheet names the commit of its figures.
 
+The Icarus side of the D-arrival sweep of finding R5 of the design review
+runs a generated canary model against one rising edge of CLK, for a rising
+and a falling D at each arrival, and writes a sweep table and the
+thresholds pre_edge and capture of each D edge:
+
+    python3 benches/arrival/icarus.py build/verilog/canary_dff_1.v canary_dff_1 \
+        build/arrival/tt_025C_1v80/canary_dff_1.icarus.table --points=-200:800:5
+
+The arrivals are in ps before the edge, and `--like TABLE` takes them from
+another sweep table, such as the one of the ngspice bench.
+
 ## 3 Sign-off
 
 The project needs the `signoff` command installed on the machine. CI runs
@@ -122,5 +133,6 @@ The folders of the repository are listed below.
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, rebuilt by `make` |
 | char/ | characteriser, its cell descriptions in char/cells, the Liberty, Verilog and datasheet writers, templates in char/templates |
 | signoff/ | configurations, locked limits, pending |
+| benches/ | benches of the studies; benches/arrival holds the Icarus side of the D-arrival sweep and the threshold extraction shared with ngspice |
 | tests/ | pytest tests, tests/cases (inputs written here) |
 | doc/ | datasheets in doc/cells, design review table |
