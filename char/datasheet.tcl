@@ -322,12 +322,12 @@ proc prediction_section {ours cell} {
         three corners are listed in the table below."]
     append text "\n\n"
 
+    set values [lmap library $ours {liberty::prediction $library [liberty::cell $library $cell]}]
     set body {}
-    foreach name {capture t_dly clk_to_err_pre} {
+    foreach name [dict keys [lindex $values 0]] {
         set row [list "``$name``" ns]
-        foreach library $ours {
-            set value [liberty::user_number $library [liberty::cell $library $cell] $name]
-            lappend row [number %.3f [expr {$value * [liberty::scale $library time]}]]
+        foreach figures $values {
+            lappend row [number %.3f [dict get $figures $name]]
         }
         lappend body $row
     }

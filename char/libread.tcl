@@ -398,6 +398,16 @@ proc liberty::user_number {library cell name} {
     return [expr {double($value)}]
 }
 
+# The prediction attributes of a canary cell in ns, by name
+proc liberty::prediction {library cell} {
+    set time   [scale $library time]
+    set result {}
+    foreach name {capture_rise capture_fall t_dly_rise t_dly_fall clk_to_err_pre} {
+        dict set result $name [expr {[user_number $library $cell $name] * $time}]
+    }
+    return $result
+}
+
 # Clock and data pins of the cell's one ff group
 proc liberty::flipflop {cell} {
     set groups [groups $cell ff]

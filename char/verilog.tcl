@@ -129,8 +129,8 @@ proc specify {library cell} {
 # Prediction delays
 #------------------------------------------------------------------------------
 
-# Setup of the data pin at the lookup point, the larger of rise and fall (ns)
-proc setup_of {library cell} {
+# Setup of the data pin at the lookup point, by D edge (ns)
+proc setups {library cell} {
     set flipflop [liberty::flipflop $cell]
     set clock    [dict get $flipflop clock]
     set data     [dict get $flipflop data]
@@ -144,32 +144,51 @@ proc setup_of {library cell} {
         error "pin $data of [liberty::describe $cell] has [llength $found] setup_rising groups related to $clock, not one"
     }
     set x [lindex [point $library] 0]
-    set limits [lmap name {rise_constraint fall_constraint} {
-        liberty::nearest [liberty::table [lindex $found 0] $name] $x $x
-    }]
-    return [expr {max([lindex $limits 0], [lindex $limits 1]) * [liberty::scale $library time]}]
+    set result {}
+    foreach edge {rise fall} {
+        set limit [liberty::nearest [liberty::table [lindex $found 0] ${edge}_constraint] $x $x]
+        dict set result $edge [expr {$limit * [liberty::scale $library time]}]
+    }
+    return $result
 }
 
-# Delays of the canary model (ns). A D at the setup point must raise ERR_PRE
-# clk_to_err_pre after the edge. When capture is negative the master's clock
-# is delayed in place of D, so the comparator's delay does not subtract it.
+# Delays of the canary model (ns). When a capture is negative, the master's
+# clock is delayed by the borrow, the time from the edge to the later of the
+# two captures, and both master data delays grow by it. A D at its edge's
+# setup point raises ERR_PRE no sooner than clk_to_err_pre after the edge,
+# and exactly then for the edge with the larger setup less capture.
 proc prediction {library cell} {
-    set time [liberty::scale $library time]
-    foreach name {t_dly capture clk_to_err_pre} {
-        set $name [expr {[liberty::user_number $library $cell $name] * $time}]
-    }
-    set setup [setup_of $library $cell]
+    set attributes [liberty::prediction $library $cell]
+    dict with attributes {}
+    set setup [setups $library $cell]
 
+    foreach edge {rise fall} {
+        set t_dly [set t_dly_$edge]
+        if {$t_dly < 0} {
+            error "[liberty::describe $cell]: t_dly_$edge is negative ([format %.3f $t_dly] ns),\
+                so pre_edge would be later than capture"
+        }
+    }
+
+    set borrow [expr {max(0.0, -min($capture_rise, $capture_fall))}]
+    set lead   [expr {max([dict get $setup rise] - $capture_rise, [dict get $setup fall] - $capture_fall)}]
     set delays [dict create \
-        MASTER_DATA  [expr {max($capture, 0.0)}] \
-        MASTER_CLOCK [expr {max(-$capture, 0.0)}] \
-        SHADOW_DATA  [expr {$capture + $t_dly}] \
-        COMPARE      [expr {$clk_to_err_pre + $setup - max($capture, 0.0)}]]
+        MASTER_RISE  [expr {$capture_rise + $borrow}] \
+        MASTER_FALL  [expr {$capture_fall + $borrow}] \
+        MASTER_CLOCK $borrow \
+        SHADOW_RISE  [expr {$capture_rise + $t_dly_rise}] \
+        SHADOW_FALL  [expr {$capture_fall + $t_dly_fall}] \
+        COMPARE      [expr {$clk_to_err_pre + $lead - $borrow}]]
+
+    # A margin of 1e-9 ns absorbs the float error of the sums, so that a
+    # delay of exactly zero in the Liberty file's decimals is kept.
     dict for {name value} $delays {
-        if {$value < 0} {
+        if {$value < -1e-9} {
             error "[liberty::describe $cell]: delay $name of the model is negative ([format %.3f $value] ns)\
-                with t_dly [format %.3f $t_dly], capture [format %.3f $capture],\
-                clk_to_err_pre [format %.3f $clk_to_err_pre] and setup [format %.3f $setup] ns"
+                with capture [format %.3f $capture_rise] and [format %.3f $capture_fall],\
+                t_dly [format %.3f $t_dly_rise] and [format %.3f $t_dly_fall],\
+                setup [format %.3f [dict get $setup rise]] and [format %.3f [dict get $setup fall]] ns\
+                for a rising and a falling D, and clk_to_err_pre [format %.3f $clk_to_err_pre] ns"
         }
         dict set delays $name [decimals $value]
     }
@@ -207,7 +226,7 @@ proc fill {template path library cell} {
         if {$attribute eq "SPECIFY"} {
             continue
         }
-        if {$attribute in {MASTER_DATA MASTER_CLOCK SHADOW_DATA COMPARE}} {
+        if {$attribute in {MASTER_RISE MASTER_FALL MASTER_CLOCK SHADOW_RISE SHADOW_FALL COMPARE}} {
             if {[dict size $delays] == 0} {
                 set delays [prediction $library $cell]
             }

@@ -154,21 +154,46 @@ def shifted(edge, figure, amount):
     return result
 
 
+# 10% of t_dly is 21 ps for a rising D and 19 ps for a falling one
+T_DLY = {"rise": 210.0, "fall": 190.0}
+
+
 @pytest.mark.parametrize("edge", arrival.EDGES)
 @pytest.mark.parametrize("figure", ["pre_edge", "capture"])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_comparison_limit_is_ten_percent_of_t_dly(edge, figure, sign):
-    # 10% of 243 ps is 24.3 ps
-    assert arrival.disagreements(shifted(edge, figure, sign * 24.3), GOOD, 243.0) == []
-    assert arrival.disagreements(GOOD, shifted(edge, figure, sign * 24.3), 243.0) == []
-    past = arrival.disagreements(shifted(edge, figure, sign * 24.31), GOOD, 243.0)
+def test_comparison_limit_is_ten_percent_of_the_edge_t_dly(edge, figure, sign):
+    limit = T_DLY[edge] / 10
+    assert arrival.disagreements(shifted(edge, figure, sign * limit), GOOD, T_DLY) == []
+    assert arrival.disagreements(GOOD, shifted(edge, figure, sign * limit), T_DLY) == []
+    past = arrival.disagreements(shifted(edge, figure, sign * (limit + 0.01)), GOOD, T_DLY)
     assert len(past) == 1 and past[0].startswith(f"{edge} {figure}:")
-    assert len(arrival.disagreements(GOOD, shifted(edge, figure, sign * 24.31), 243.0)) == 1
+    assert past[0].endswith(f"limit {arrival.ps(limit)} ps")
+    assert len(arrival.disagreements(GOOD, shifted(edge, figure, sign * (limit + 0.01)), T_DLY)) == 1
 
 
-@pytest.mark.parametrize("t_dly", [0.0, -243.0, float("nan"), float("inf")])
-def test_comparison_without_a_positive_t_dly_fails(t_dly):
-    with pytest.raises(arrival.TableError, match="t_dly must be a positive number"):
+@pytest.mark.parametrize("t_dly, passes, fails", [
+    (T_DLY, "rise", "fall"),
+    ({"rise": 190.0, "fall": 210.0}, "fall", "rise"),
+])
+def test_comparison_takes_each_edge_its_own_t_dly(t_dly, passes, fails):
+    # 20 ps apart is within 10% of 210 ps and past 10% of 190 ps
+    assert arrival.disagreements(shifted(passes, "pre_edge", 20.0), GOOD, t_dly) == []
+    found = arrival.disagreements(shifted(fails, "pre_edge", 20.0), GOOD, t_dly)
+    assert found == [f"{fails} pre_edge: {arrival.ps(GOOD[fails]['pre_edge'] + 20)} ps against "
+                     f"{arrival.ps(GOOD[fails]['pre_edge'])} ps, 20 ps apart, limit 19 ps"]
+
+
+@pytest.mark.parametrize("edge", arrival.EDGES)
+@pytest.mark.parametrize("t_dly", [0.0, -210.0, float("nan"), float("inf")])
+def test_comparison_without_a_positive_t_dly_fails(edge, t_dly):
+    with pytest.raises(arrival.TableError, match=f"t_dly of a {edge} D must be a positive number"):
+        arrival.disagreements(GOOD, GOOD, dict(T_DLY, **{edge: t_dly}))
+
+
+@pytest.mark.parametrize("edge", arrival.EDGES)
+def test_comparison_without_an_edge_t_dly_fails(edge):
+    t_dly = {key: value for key, value in T_DLY.items() if key != edge}
+    with pytest.raises(arrival.TableError, match=f"no t_dly of a {edge} D"):
         arrival.disagreements(GOOD, GOOD, t_dly)
 
 
@@ -185,35 +210,61 @@ def model_of(liberty, tmp_path):
 
 
 def t_dly_ps(liberty):
+    """t_dly of each D edge in ps, as the generator reads it."""
     script = (f"source {ROOT / 'char' / 'libread.tcl'}\n"
               f"if {{[catch {{set lib [liberty::read {liberty}]\n"
-              "puts [expr {[liberty::user_number $lib [liberty::cell $lib canary_dff_1] t_dly]"
-              " * [liberty::scale $lib time] * 1000}]} message]} {puts stderr $message; exit 1}\n")
+              "set found [liberty::prediction $lib [liberty::cell $lib canary_dff_1]]\n"
+              "puts [expr {[dict get $found t_dly_rise] * 1000}]\n"
+              "puts [expr {[dict get $found t_dly_fall] * 1000}]} message]} {puts stderr $message; exit 1}\n")
     result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
-    return float(result.stdout)
+    rise, fall = map(float, result.stdout.split())
+    return {"rise": rise, "fall": fall}
 
 
-@pytest.mark.parametrize("liberty, pre_edge, capture", [
-    (SAMPLE, 355.0, 112.0),   # capture 0.112 ns, t_dly 0.243 ns
-    (SS,     578.0, 187.0),   # capture 0.187 ns, t_dly 0.391 ns
+def test_t_dly_of_each_edge_in_ps():
+    assert t_dly_ps(SAMPLE) == pytest.approx({"rise": 210.0, "fall": 190.0}, abs=1e-9)
+    assert t_dly_ps(CASES / "canary_tt_ps_sample.lib") == pytest.approx({"rise": 210.0, "fall": 190.0}, abs=1e-9)
+    assert t_dly_ps(SS) == pytest.approx({"rise": 391.0, "fall": 412.0}, abs=1e-9)
+
+
+@pytest.mark.parametrize("liberty, expected", [
+    # capture 0.050 and 0.080 ns, t_dly 0.210 and 0.190 ns
+    (SAMPLE, {"rise": {"pre_edge": 260.0, "capture": 50.0}, "fall": {"pre_edge": 270.0, "capture": 80.0}}),
+    # capture 0.187 and 0.121 ns, t_dly 0.391 and 0.412 ns
+    (SS,     {"rise": {"pre_edge": 578.0, "capture": 187.0}, "fall": {"pre_edge": 533.0, "capture": 121.0}}),
 ])
-def test_icarus_thresholds_are_the_model_delays(tmp_path, liberty, pre_edge, capture):
+def test_icarus_thresholds_are_the_model_delays(tmp_path, liberty, expected):
     model = model_of(liberty, tmp_path)
     rows = icarus.sweep(model, "canary_dff_1", range(-100, 701), tmp_path / "run")
-    found = arrival.extract(arrival.parse(arrival.format_table(rows)))
-    expected = {"pre_edge": pre_edge, "capture": capture}
-    assert found == {"rise": expected, "fall": expected}
+    assert arrival.extract(arrival.parse(arrival.format_table(rows))) == expected
 
 
-def test_icarus_sweep_captures_a_borrowed_d(tmp_path):
+def borrowed(tmp_path, capture_rise, capture_fall):
     liberty = tmp_path / "borrow.lib"
-    liberty.write_text(SAMPLE.read_text().replace("capture : 0.112;", "capture : -0.040;")
-                       .replace("t_dly : 0.243;", "t_dly : 0.090;"))
-    model = model_of(liberty, tmp_path)
-    rows = icarus.sweep(model, "canary_dff_1", [-41, -40, -39, 49, 50, 51], tmp_path / "run")
-    assert [row[2:] for row in rows if row[0] == "rise"] == [(0, 0), (1, 1), (1, 1), (1, 1), (1, 0), (1, 0)]
-    assert [row[2:] for row in rows if row[0] == "fall"] == [(0, 0), (1, 1), (1, 1), (1, 1), (1, 0), (1, 0)]
+    content = SAMPLE.read_text()
+    for old, new in [("capture_rise : 0.050;", f"capture_rise : {capture_rise};"),
+                     ("capture_fall : 0.080;", f"capture_fall : {capture_fall};")]:
+        assert old in content
+        content = content.replace(old, new)
+    liberty.write_text(content)
+    return liberty
+
+
+# t_dly stays 0.210 ns for a rising D and 0.190 ns for a falling one
+@pytest.mark.parametrize("capture_rise, capture_fall", [
+    ("-0.030", "0.060"),    # rising D borrows
+    ("0.045", "-0.025"),    # falling D borrows
+    ("-0.040", "-0.020"),   # both borrow, the rising D more
+    ("-0.020", "-0.040"),   # both borrow, the falling D more
+])
+def test_icarus_sweep_gives_each_edge_its_capture(tmp_path, capture_rise, capture_fall):
+    model = model_of(borrowed(tmp_path, capture_rise, capture_fall), tmp_path)
+    rows = icarus.sweep(model, "canary_dff_1", range(-100, 401), tmp_path / "run")
+    rise, fall = round(float(capture_rise) * 1000), round(float(capture_fall) * 1000)
+    assert arrival.extract(arrival.parse(arrival.format_table(rows))) == {
+        "rise": {"pre_edge": rise + 210.0, "capture": float(rise)},
+        "fall": {"pre_edge": fall + 190.0, "capture": float(fall)}}
 
 
 def test_icarus_command_writes_the_table(tmp_path):
@@ -222,7 +273,7 @@ def test_icarus_command_writes_the_table(tmp_path):
     result = subprocess.run([sys.executable, str(BENCH / "icarus.py"), str(model), "canary_dff_1", str(out),
                              "--points=-100:500:10"], capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "rise: pre_edge 360 ps, capture 120 ps\nfall: pre_edge 360 ps, capture 120 ps\n"
+    assert result.stdout == "rise: pre_edge 260 ps, capture 50 ps\nfall: pre_edge 270 ps, capture 80 ps\n"
     lines = out.read_text().splitlines()
     assert lines[0] == "edge arrival_ps captured predicted"
     assert lines[1:4] == ["rise -100 0 0", "rise -90 0 0", "rise -80 0 0"]
@@ -259,7 +310,7 @@ def test_icarus_sweep_failures(tmp_path, monkeypatch, case, message):
     elif case == "wrong module":
         cell = "secanary_dff_1"
     elif case == "low phase shorter than the shadow delay":
-        low = 0.3
+        low = 0.2
         arrivals = [0]
     elif case == "no iverilog":
         monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
@@ -318,7 +369,8 @@ def test_icarus_command_with_bad_points_fails(tmp_path, points):
 
 def r5_disagreements(spice_path, liberty, workdir):
     """Thresholds of the Icarus sweep of the model of a Liberty file, at the
-    ngspice table's arrivals, that differ from ngspice by over 10% of t_dly."""
+    ngspice table's arrivals, that differ from ngspice by over 10% of the
+    t_dly of their D edge."""
     spice = arrival.read(spice_path)
     arrivals = sorted({point[0] for points in spice.values() for point in points})
     rows = icarus.sweep(model_of(liberty, workdir), "canary_dff_1", arrivals, workdir / "run")
@@ -332,10 +384,12 @@ def test_r5_comparison_within_ten_percent_passes(tmp_path):
 
 
 def test_r5_comparison_past_ten_percent_fails(tmp_path):
-    # Icarus reads 360 and 120 ps on this 10 ps grid, and 10% of t_dly is 24.3 ps.
+    # Icarus reads pre_edge 260 and 270 ps and capture 50 and 80 ps, and
+    # the limits are 21 and 19 ps. The rising pre_edge is 20 ps off and
+    # passes, the falling one is 20 ps off and fails.
     found = r5_disagreements(CASES / "arrival_ngspice_past.table", SAMPLE, tmp_path)
-    assert found == ["rise capture: 120 ps against 150 ps, 30 ps apart, limit 24.3 ps",
-                     "fall pre_edge: 360 ps against 390 ps, 30 ps apart, limit 24.3 ps"]
+    assert found == ["rise capture: 50 ps against 80 ps, 30 ps apart, limit 21 ps",
+                     "fall pre_edge: 270 ps against 290 ps, 20 ps apart, limit 19 ps"]
 
 
 def test_r5_comparison_without_a_table_fails(tmp_path):

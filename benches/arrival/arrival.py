@@ -117,12 +117,16 @@ def extract(table):
 #------------------------------------------------------------------------------
 
 def disagreements(first, second, t_dly_ps, fraction=0.1):
-    """Thresholds of two extractions further apart than fraction * t_dly."""
-    if not (math.isfinite(t_dly_ps) and t_dly_ps > 0):
-        raise TableError(f"t_dly must be a positive number of ps, got {t_dly_ps}")
-    limit = fraction * t_dly_ps
+    """Thresholds of two extractions further apart than fraction * t_dly of
+    their own D edge, with t_dly_ps in ps by edge."""
     found = []
     for edge in EDGES:
+        if edge not in t_dly_ps:
+            raise TableError(f"no t_dly of a {edge} D")
+        t_dly = t_dly_ps[edge]
+        if not (math.isfinite(t_dly) and t_dly > 0):
+            raise TableError(f"t_dly of a {edge} D must be a positive number of ps, got {t_dly}")
+        limit = fraction * t_dly
         for figure in ("pre_edge", "capture"):
             a, b = first[edge][figure], second[edge][figure]
             # a part in 1e9 absorbs the rounding of ns to ps

@@ -5,7 +5,9 @@
  * Times are in ns. Entry (i, j) of every table is its base + i/100 + j/1000
  * ns, and no two tables share an entry, so every entry names its table, row
  * and column. The setup of D is larger for a falling D (0.115 ns) than for a
- * rising one (0.088 ns) at the lookup point.
+ * rising one (0.088 ns) at the lookup point. Of the prediction attributes,
+ * capture and t_dly are larger for a rising D, and setup less capture is
+ * larger for a falling D (0.082 against 0.014 ns).
  */
 library ("canary_ff_n40C_1v95") {
     delay_model : "table_lookup";
@@ -17,8 +19,10 @@ library ("canary_ff_n40C_1v95") {
     nom_voltage : 1.95;
     nom_temperature : -40.0;
     nom_process : 1.0;
-    define ("t_dly", "cell", "float");
-    define ("capture", "cell", "float");
+    define ("capture_rise", "cell", "float");
+    define ("capture_fall", "cell", "float");
+    define ("t_dly_rise", "cell", "float");
+    define ("t_dly_fall", "cell", "float");
     define ("clk_to_err_pre", "cell", "float");
 
     lu_table_template ("delay_5x5") {
@@ -38,8 +42,10 @@ library ("canary_ff_n40C_1v95") {
         area : 41.290;
         cell_footprint : "canary_dff";
         cell_leakage_power : 5.678;
-        t_dly : 0.171;
-        capture : 0.074;
+        capture_rise : 0.074;
+        capture_fall : 0.033;
+        t_dly_rise : 0.171;
+        t_dly_fall : 0.158;
         clk_to_err_pre : 0.214;
         ff ("IQ", "IQN") {
             next_state : "D";

@@ -5,7 +5,9 @@
  * Times are in ns. Entry (i, j) of every table is its base + i/100 + j/1000
  * ns, and no two tables share an entry, so every entry names its table, row
  * and column. The setup of D is larger for a rising D (0.262 ns) than for a
- * falling one (0.228 ns) at the lookup point.
+ * falling one (0.228 ns) at the lookup point. Of the prediction attributes,
+ * capture is larger for a rising D and t_dly for a falling one, and setup
+ * less capture is larger for a falling D (0.107 against 0.075 ns).
  */
 library ("canary_ss_100C_1v60") {
     delay_model : "table_lookup";
@@ -17,8 +19,10 @@ library ("canary_ss_100C_1v60") {
     nom_voltage : 1.6;
     nom_temperature : 100.0;
     nom_process : 1.0;
-    define ("t_dly", "cell", "float");
-    define ("capture", "cell", "float");
+    define ("capture_rise", "cell", "float");
+    define ("capture_fall", "cell", "float");
+    define ("t_dly_rise", "cell", "float");
+    define ("t_dly_fall", "cell", "float");
     define ("clk_to_err_pre", "cell", "float");
 
     lu_table_template ("delay_5x5") {
@@ -38,8 +42,10 @@ library ("canary_ss_100C_1v60") {
         area : 41.290;
         cell_footprint : "canary_dff";
         cell_leakage_power : 4.567;
-        t_dly : 0.391;
-        capture : 0.187;
+        capture_rise : 0.187;
+        capture_fall : 0.121;
+        t_dly_rise : 0.391;
+        t_dly_fall : 0.412;
         clk_to_err_pre : 0.517;
         ff ("IQ", "IQN") {
             next_state : "D";

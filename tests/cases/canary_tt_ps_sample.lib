@@ -5,7 +5,9 @@
  * Times are in ps. Entry (i, j) of every table is its base + i/100 + j/1000
  * ns, and no two tables share an entry, so every entry names its table, row
  * and column. The setup of D is larger for a falling D (0.163 ns) than for a
- * rising one (0.141 ns) at the lookup point.
+ * rising one (0.141 ns) at the lookup point. Of the prediction attributes,
+ * capture is larger for a falling D and t_dly for a rising one, and setup
+ * less capture is larger for a rising D (0.091 against 0.083 ns).
  */
 library ("canary_tt_025C_1v80") {
     delay_model : "table_lookup";
@@ -17,8 +19,10 @@ library ("canary_tt_025C_1v80") {
     nom_voltage : 1.8;
     nom_temperature : 25.0;
     nom_process : 1.0;
-    define ("t_dly", "cell", "float");
-    define ("capture", "cell", "float");
+    define ("capture_rise", "cell", "float");
+    define ("capture_fall", "cell", "float");
+    define ("t_dly_rise", "cell", "float");
+    define ("t_dly_fall", "cell", "float");
     define ("clk_to_err_pre", "cell", "float");
 
     lu_table_template ("delay_5x5") {
@@ -38,8 +42,10 @@ library ("canary_tt_025C_1v80") {
         area : 41.290;
         cell_footprint : "canary_dff";
         cell_leakage_power : 3.456;
-        t_dly : 243;
-        capture : 112;
+        capture_rise : 50;
+        capture_fall : 80;
+        t_dly_rise : 210;
+        t_dly_fall : 190;
         clk_to_err_pre : 305;
         ff ("IQ", "IQN") {
             next_state : "D";

@@ -60,7 +60,11 @@ thresholds pre_edge and capture of each D edge:
         build/arrival/tt_025C_1v80/canary_dff_1.icarus.table --points=-200:800:5
 
 The arrivals are in ps before the edge, and `--like TABLE` takes them from
-another sweep table, such as the one of the ngspice bench.
+another sweep table, such as the one of the ngspice bench. The R5 test
+compares the thresholds of each D edge in the Icarus sweep with those of the
+ngspice sweep in build/arrival/tt_025C_1v80/canary_dff_1.table, and fails
+where they differ by more than 10% of that edge's t_dly (`t_dly_rise` or
+`t_dly_fall` of the Liberty file).
 
 ## 3 Sign-off
 
