@@ -14,24 +14,35 @@ set usage "usage: tclsh char/verilog.tcl LIBERTY CELL TEMPLATE OUT"
 # Helpers
 #------------------------------------------------------------------------------
 
-proc ns {library value} {
-    set text [format %.3f [expr {$value * [liberty::scale $library time]}]]
+proc decimals {value} {
+    set text [format %.3f $value]
     if {$text eq "-0.000"} {
         set text 0.000
     }
     return $text
 }
 
-proc delay {library timing} {
+proc ns {library value} {
+    return [decimals [expr {$value * [liberty::scale $library time]}]]
+}
+
+# lookup point in the library's units
+proc point {library} {
     global slew load
-    set rise [liberty::nearest [liberty::table $timing cell_rise] $slew $load]
-    set fall [liberty::nearest [liberty::table $timing cell_fall] $slew $load]
+    set time [liberty::scale $library time]
+    return [list [expr {$slew / $time}] [expr {$load / [liberty::scale $library capacitance]}]]
+}
+
+proc delay {library timing} {
+    lassign [point $library] x y
+    set rise [liberty::nearest [liberty::table $timing cell_rise] $x $y]
+    set fall [liberty::nearest [liberty::table $timing cell_fall] $x $y]
     return "([ns $library $rise], [ns $library $fall])"
 }
 
 proc constraint {library timing name} {
-    global slew
-    return [ns $library [liberty::nearest [liberty::table $timing $name] $slew $slew]]
+    set x [lindex [point $library] 0]
+    return [ns $library [liberty::nearest [liberty::table $timing $name] $x $x]]
 }
 
 #------------------------------------------------------------------------------
@@ -115,6 +126,76 @@ proc specify {library cell} {
 }
 
 #------------------------------------------------------------------------------
+# Prediction delays
+#------------------------------------------------------------------------------
+
+# Setup of the data pin at the lookup point, by D edge (ns)
+proc setups {library cell} {
+    set flipflop [liberty::flipflop $cell]
+    set clock    [dict get $flipflop clock]
+    set data     [dict get $flipflop data]
+    set found    {}
+    foreach arc [liberty::timings [liberty::pin $cell $data]] {
+        if {[dict get $arc related_pin] eq $clock && [dict get $arc timing_type] eq "setup_rising"} {
+            lappend found [dict get $arc group]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "pin $data of [liberty::describe $cell] has [llength $found] setup_rising groups related to $clock, not one"
+    }
+    set x [lindex [point $library] 0]
+    set result {}
+    foreach edge {rise fall} {
+        set limit [liberty::nearest [liberty::table [lindex $found 0] ${edge}_constraint] $x $x]
+        dict set result $edge [expr {$limit * [liberty::scale $library time]}]
+    }
+    return $result
+}
+
+# Delays of the canary model (ns). When a capture is negative, the master's
+# clock is delayed by the borrow, the time from the edge to the later of the
+# two captures, and both master data delays grow by it. A D at its edge's
+# setup point raises ERR_PRE no sooner than clk_to_err_pre after the edge,
+# and exactly then for the edge with the larger setup less capture.
+proc prediction {library cell} {
+    set attributes [liberty::prediction $library $cell]
+    dict with attributes {}
+    set setup [setups $library $cell]
+
+    foreach edge {rise fall} {
+        set t_dly [set t_dly_$edge]
+        if {$t_dly < 0} {
+            error "[liberty::describe $cell]: t_dly_$edge is negative ([format %.3f $t_dly] ns),\
+                so pre_edge would be later than capture"
+        }
+    }
+
+    set borrow [expr {max(0.0, -min($capture_rise, $capture_fall))}]
+    set lead   [expr {max([dict get $setup rise] - $capture_rise, [dict get $setup fall] - $capture_fall)}]
+    set delays [dict create \
+        MASTER_RISE  [expr {$capture_rise + $borrow}] \
+        MASTER_FALL  [expr {$capture_fall + $borrow}] \
+        MASTER_CLOCK $borrow \
+        SHADOW_RISE  [expr {$capture_rise + $t_dly_rise}] \
+        SHADOW_FALL  [expr {$capture_fall + $t_dly_fall}] \
+        COMPARE      [expr {$clk_to_err_pre + $lead - $borrow}]]
+
+    # A margin of 1e-9 ns absorbs the float error of the sums, so that a
+    # delay of exactly zero in the Liberty file's decimals is kept.
+    dict for {name value} $delays {
+        if {$value < -1e-9} {
+            error "[liberty::describe $cell]: delay $name of the model is negative ([format %.3f $value] ns)\
+                with capture [format %.3f $capture_rise] and [format %.3f $capture_fall],\
+                t_dly [format %.3f $t_dly_rise] and [format %.3f $t_dly_fall],\
+                setup [format %.3f [dict get $setup rise]] and [format %.3f [dict get $setup fall]] ns\
+                for a rising and a falling D, and clk_to_err_pre [format %.3f $clk_to_err_pre] ns"
+        }
+        dict set delays $name [decimals $value]
+    }
+    return $delays
+}
+
+#------------------------------------------------------------------------------
 # Template
 #------------------------------------------------------------------------------
 
@@ -135,8 +216,9 @@ proc fill {template path library cell} {
         error "template [shown $path] needs exactly one line @SPECIFY@, has $marks"
     }
 
-    # user-defined cell attributes
+    # prediction delays and user-defined cell attributes
     set defined [liberty::user_attributes $library]
+    set delays  {}
     set result  ""
     set start   0
     foreach {span key} [regexp -all -indices -inline {@(\w+)@} $template] {
@@ -144,11 +226,18 @@ proc fill {template path library cell} {
         if {$attribute eq "SPECIFY"} {
             continue
         }
-        if {$attribute ni $defined || ![liberty::has $cell $attribute]} {
+        if {$attribute in {MASTER_RISE MASTER_FALL MASTER_CLOCK SHADOW_RISE SHADOW_FALL COMPARE}} {
+            if {[dict size $delays] == 0} {
+                set delays [prediction $library $cell]
+            }
+            set value [dict get $delays $attribute]
+        } elseif {$attribute in $defined && [liberty::has $cell $attribute]} {
+            set value [liberty::attribute $cell $attribute]
+        } else {
             error "template [shown $path]: placeholder @$attribute@ is no user-defined attribute of cell $name"
         }
         append result [string range $template $start [expr {[lindex $span 0] - 1}]]
-        append result [liberty::attribute $cell $attribute]
+        append result $value
         set start [expr {[lindex $span 1] + 1}]
     }
     append result [string range $template $start end]

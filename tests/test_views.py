@@ -2,6 +2,7 @@
 # test_views.py   Liberty reader, Verilog models and datasheets
 #------------------------------------------------------------------------------
 
+import itertools
 import os
 import pathlib
 import re
@@ -282,11 +283,9 @@ def checks(library, cell, found, value, pin, related, kind, table):
     assert first[row] == SLEW
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_model_values_are_the_lookup_entries(models, cell):
-    library = sample()
+def check_specify(library, cell, lines):
+    """Every specify value of a model is the lookup entry of its own table."""
     found = entries(library, cell)
-    lines = (models / f"{cell}.v").read_text().splitlines()
     arcs = set()
 
     for line in lines:
@@ -326,6 +325,11 @@ def test_model_values_are_the_lookup_entries(models, cell):
             else:
                 expected.add(key)
     assert arcs == expected
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_model_values_are_the_lookup_entries(models, cell):
+    check_specify(sample(), cell, (models / f"{cell}.v").read_text().splitlines())
 
 
 def test_sample_has_rise_above_and_below_fall(models):
@@ -472,6 +476,416 @@ def test_wrong_argument_count_fails(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "usage:" in result.stderr
+
+
+#------------------------------------------------------------------------------
+# Canary model
+#------------------------------------------------------------------------------
+
+CASES      = ROOT / "tests" / "cases"
+CANARY     = {"tt_025C_1v80": CASES / "canary_tt_sample.lib",
+              "ss_100C_1v60": CASES / "canary_ss_sample.lib",
+              "ff_n40C_1v95": CASES / "canary_ff_sample.lib"}
+CANARY_PS  = CASES / "canary_tt_ps_sample.lib"
+CANARY_V   = TEMPLATES / "canary_dff_1.v"
+PREDICTION = ("capture_rise", "capture_fall", "t_dly_rise", "t_dly_fall", "clk_to_err_pre")
+LOCAL      = re.compile(r"^\s*localparam real (\w+)\s*= (-?\d+\.\d{3});$")
+
+# model delays of the samples, from the attributes in their headers
+SAMPLE_DELAYS = {
+    "tt_025C_1v80": {"MASTER_RISE": "0.050", "MASTER_FALL": "0.080", "MASTER_CLOCK": "0.000",
+                     "SHADOW_RISE": "0.260", "SHADOW_FALL": "0.270", "COMPARE": "0.396"},
+    "ss_100C_1v60": {"MASTER_RISE": "0.187", "MASTER_FALL": "0.121", "MASTER_CLOCK": "0.000",
+                     "SHADOW_RISE": "0.578", "SHADOW_FALL": "0.533", "COMPARE": "0.624"},
+    "ff_n40C_1v95": {"MASTER_RISE": "0.074", "MASTER_FALL": "0.033", "MASTER_CLOCK": "0.000",
+                     "SHADOW_RISE": "0.245", "SHADOW_FALL": "0.191", "COMPARE": "0.296"},
+}
+
+
+def canary_model(tmp_path, liberty, name="canary_dff_1.v"):
+    out = tmp_path / name
+    result = verilog(liberty, "canary_dff_1", CANARY_V, out)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def canary_library(corner):
+    return parse_liberty(CANARY[corner].read_text())
+
+
+def prediction_of(library):
+    cell = library.get_group("cell", "canary_dff_1")
+    assert text(library["time_unit"]) == "1ns"
+    return tuple(float(cell[name]) for name in PREDICTION)
+
+
+def lookup(library, pin, related, kind, table):
+    found, row, column = point(library, "canary_dff_1", pin, related, kind, table)
+    return float(found.get_array("values")[row][column])
+
+
+def setups(library):
+    return tuple(lookup(library, "D", "CLK", "setup_rising", table)
+                 for table in ("rise_constraint", "fall_constraint"))
+
+
+def decimals(value):
+    found = f"{value:.3f}"
+    return "0.000" if found == "-0.000" else found
+
+
+def delays(values, setup):
+    capture_rise, capture_fall, t_dly_rise, t_dly_fall, clk_to_err_pre = values
+    borrow = max(0.0, -min(capture_rise, capture_fall))
+    lead = max(setup[0] - capture_rise, setup[1] - capture_fall)
+    return {"MASTER_RISE":  decimals(capture_rise + borrow),
+            "MASTER_FALL":  decimals(capture_fall + borrow),
+            "MASTER_CLOCK": decimals(borrow),
+            "SHADOW_RISE":  decimals(capture_rise + t_dly_rise),
+            "SHADOW_FALL":  decimals(capture_fall + t_dly_fall),
+            "COMPARE":      decimals(clk_to_err_pre + lead - borrow)}
+
+
+def localparams(path):
+    return dict(match.groups() for match in map(LOCAL.match, path.read_text().splitlines()) if match)
+
+
+def canary_garble(tmp_path, old, new):
+    """The tt sample with one or more replacements."""
+    content = CANARY["tt_025C_1v80"].read_text()
+    pairs = [(old, new)] if isinstance(old, str) else list(zip(old, new))
+    for before, after in pairs:
+        assert before in content, before
+        content = content.replace(before, after)
+    path = tmp_path / "garbled.lib"
+    path.write_text(content)
+    return path
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_canary_model_takes_the_corner_it_is_given(tmp_path, corner):
+    library = canary_library(corner)
+    model = canary_model(tmp_path, CANARY[corner])
+    assert localparams(model) == SAMPLE_DELAYS[corner]
+    assert delays(prediction_of(library), setups(library)) == SAMPLE_DELAYS[corner]
+    check_specify(library, "canary_dff_1", model.read_text().splitlines())
+    assert model.read_text().splitlines()[0] == (
+        "// Generated by make verilog (char/verilog.tcl) from Liberty library"
+        f" canary_{corner} and char/templates/canary_dff_1.v; do not edit.")
+
+
+def test_canary_corners_and_attributes_are_told_apart():
+    libraries = [canary_library(corner) for corner in CORNERS]
+    assert len({tuple(SAMPLE_DELAYS[corner].values()) for corner in CORNERS}) == 3
+
+    # the larger setup is rise at one corner and fall at the other, and so
+    # is the larger setup less capture, never at the same corner as setup
+    tt, ss, _ = libraries
+    (rise, fall), (capture_rise, capture_fall) = setups(tt), prediction_of(tt)[:2]
+    assert rise < fall and rise - capture_rise > fall - capture_fall
+    (rise, fall), (capture_rise, capture_fall) = setups(ss), prediction_of(ss)[:2]
+    assert rise > fall and rise - capture_rise < fall - capture_fall
+
+    # any other order of the five attributes would give other delays
+    for library in libraries:
+        values = prediction_of(library)
+        assert len(set(values)) == 5
+        right = delays(values, setups(library))
+        for order in itertools.permutations(range(5)):
+            if order != tuple(range(5)):
+                swapped = delays([values[i] for i in order], setups(library))
+                assert swapped != right, order
+
+
+@pytest.mark.parametrize("first, second", [("capture_rise", "capture_fall"), ("t_dly_rise", "t_dly_fall")])
+def test_canary_model_tells_rise_from_fall(tmp_path, first, second):
+    content = CANARY["tt_025C_1v80"].read_text()
+    one = re.search(rf"        {first} : ([\d.]+);", content).group(1)
+    other = re.search(rf"        {second} : ([\d.]+);", content).group(1)
+    swapped = canary_garble(tmp_path, [f"{first} : {one};", f"{second} : {other};"],
+                            [f"{first} : {other};", f"{second} : {one};"])
+    found = localparams(canary_model(tmp_path, swapped))
+    right = SAMPLE_DELAYS["tt_025C_1v80"]
+    assert found != right
+    if first == "capture_rise":
+        assert (found["MASTER_RISE"], found["MASTER_FALL"]) == (right["MASTER_FALL"], right["MASTER_RISE"])
+    else:
+        assert (found["MASTER_RISE"], found["MASTER_FALL"]) == (right["MASTER_RISE"], right["MASTER_FALL"])
+        assert (found["SHADOW_RISE"], found["SHADOW_FALL"]) == ("0.240", "0.290")
+
+
+def test_canary_model_in_ps_equals_the_one_in_ns(tmp_path):
+    assert "time_unit : \"1ps\";" in CANARY_PS.read_text()
+    ns_model = canary_model(tmp_path, CANARY["tt_025C_1v80"], "ns.v")
+    ps_model = canary_model(tmp_path, CANARY_PS, "ps.v")
+    assert localparams(ps_model) == SAMPLE_DELAYS["tt_025C_1v80"]
+    assert ps_model.read_text() == ns_model.read_text()
+
+
+# With the tt sample's t_dly (0.210 and 0.190 ns), setup (0.141 and 0.163 ns)
+# and clk_to_err_pre (0.305 ns), the borrow is the later of the captures.
+@pytest.mark.parametrize("capture_rise, capture_fall, expected", [
+    ("-0.040", "-0.020", {"MASTER_RISE": "0.000", "MASTER_FALL": "0.020", "MASTER_CLOCK": "0.040",
+                          "SHADOW_RISE": "0.170", "SHADOW_FALL": "0.170", "COMPARE": "0.448"}),
+    ("-0.020", "-0.040", {"MASTER_RISE": "0.020", "MASTER_FALL": "0.000", "MASTER_CLOCK": "0.040",
+                          "SHADOW_RISE": "0.190", "SHADOW_FALL": "0.150", "COMPARE": "0.468"}),
+    ("-0.030", "0.060",  {"MASTER_RISE": "0.000", "MASTER_FALL": "0.090", "MASTER_CLOCK": "0.030",
+                          "SHADOW_RISE": "0.180", "SHADOW_FALL": "0.250", "COMPARE": "0.446"}),
+    ("0.045", "-0.025",  {"MASTER_RISE": "0.070", "MASTER_FALL": "0.000", "MASTER_CLOCK": "0.025",
+                          "SHADOW_RISE": "0.255", "SHADOW_FALL": "0.165", "COMPARE": "0.468"}),
+    # no borrow at a capture of zero, and 1 ps of borrow just past it
+    ("0.000", "0.020",   {"MASTER_RISE": "0.000", "MASTER_FALL": "0.020", "MASTER_CLOCK": "0.000",
+                          "SHADOW_RISE": "0.210", "SHADOW_FALL": "0.210", "COMPARE": "0.448"}),
+    ("-0.001", "0.020",  {"MASTER_RISE": "0.000", "MASTER_FALL": "0.021", "MASTER_CLOCK": "0.001",
+                          "SHADOW_RISE": "0.209", "SHADOW_FALL": "0.210", "COMPARE": "0.447"}),
+])
+def test_canary_model_with_negative_capture_delays_the_master_clock(tmp_path, capture_rise, capture_fall, expected):
+    path = canary_garble(tmp_path, ["capture_rise : 0.050;", "capture_fall : 0.080;"],
+                         [f"capture_rise : {capture_rise};", f"capture_fall : {capture_fall};"])
+    assert localparams(canary_model(tmp_path, path)) == expected
+    library = parse_liberty(path.read_text())
+    assert delays(prediction_of(library), setups(library)) == expected
+
+
+# Each case puts one delay of the tt sample at exactly zero, and 1 ps below
+# it past the limit.
+LIMITS = [
+    ("SHADOW_RISE", ["capture_rise : 0.050;", "t_dly_rise : 0.210;"],
+     ["capture_rise : -0.050;", "t_dly_rise : 0.050;"], ["capture_rise : -0.050;", "t_dly_rise : 0.049;"]),
+    ("SHADOW_FALL", ["capture_fall : 0.080;", "t_dly_fall : 0.190;"],
+     ["capture_fall : -0.050;", "t_dly_fall : 0.050;"], ["capture_fall : -0.050;", "t_dly_fall : 0.049;"]),
+    ("COMPARE", ["clk_to_err_pre : 0.305;"], ["clk_to_err_pre : -0.091;"], ["clk_to_err_pre : -0.092;"]),
+]
+
+
+@pytest.mark.parametrize("name, old, zero, past", LIMITS)
+def test_canary_delay_of_zero_passes(tmp_path, name, old, zero, past):
+    path = canary_garble(tmp_path, old, zero)
+    assert localparams(canary_model(tmp_path, path))[name] == "0.000"
+
+
+@pytest.mark.parametrize("name, old, zero, past", LIMITS)
+def test_canary_delay_below_zero_fails(tmp_path, name, old, zero, past):
+    path = canary_garble(tmp_path, old, past)
+    out = tmp_path / "out" / "canary_dff_1.v"
+    result = verilog(path, "canary_dff_1", CANARY_V, out)
+    assert result.returncode != 0
+    assert f"delay {name} of the model is negative (-0.001 ns)" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_canary_t_dly_below_zero_fails_and_zero_passes(tmp_path, edge):
+    value = {"rise": "0.210", "fall": "0.190"}[edge]
+    path = canary_garble(tmp_path, f"t_dly_{edge} : {value};", f"t_dly_{edge} : 0.000;")
+    model = localparams(canary_model(tmp_path, path))
+    assert model[f"SHADOW_{edge.upper()}"] == model[f"MASTER_{edge.upper()}"]
+
+    path = canary_garble(tmp_path, f"t_dly_{edge} : {value};", f"t_dly_{edge} : -0.001;")
+    out = tmp_path / "out" / "canary_dff_1.v"
+    result = verilog(path, "canary_dff_1", CANARY_V, out)
+    assert result.returncode != 0
+    assert f"t_dly_{edge} is negative (-0.001 ns), so pre_edge would be later than capture" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+CANARY_BENCH = """
+`timescale 1ns/1ps
+module bench;
+    reg  clk, d;
+    wire q, err_pre;
+
+    canary_dff_1 dut (.CLK(clk), .D(d), .ERR_PRE(err_pre), .Q(q));
+
+    always @(err_pre) if ($realtime > 10) $display("ERR_PRE %b %0.3f", err_pre, $realtime);
+    always @(q)       if ($realtime > 10) $display("Q %b %0.3f", q, $realtime);
+    always @(negedge clk) if ($realtime > 10) $display("FALL %b %b %0.3f", q, err_pre, $realtime);
+
+    initial begin
+        clk = 0; d = 0;
+        #5 clk = 1; #5 clk = 0;
+
+        // D rising, then falling, each at its own setup point
+        #(10 - SETUP_RISE) d = 1;
+        #(SETUP_RISE)      clk = 1;
+        #5                 clk = 0;
+        #(5 - SETUP_FALL)  d = 0;
+        #(SETUP_FALL)      clk = 1;
+        #5                 clk = 0;
+
+        // D early, then low pulses of 50 and 20 ps while CLK is low
+        #1     d = 1;
+        #4     clk = 1;
+        #5     clk = 0;
+        #1     d = 0;
+        #0.050 d = 1;
+        #3.950 clk = 1;
+        #5     clk = 0;
+        #1     d = 0;
+        #0.020 d = 1;
+        #3.980 clk = 1;
+        #5     $finish;
+    end
+endmodule
+"""
+
+
+def simulate(tmp_path, liberty):
+    """Events of the canary bench: ERR_PRE and Q changes, and the levels at
+    each falling edge of CLK."""
+    library = parse_liberty(liberty.read_text())
+    setup_rise, setup_fall = setups(library)
+    model = canary_model(tmp_path, liberty)
+    bench = tmp_path / "bench.v"
+    bench.write_text(CANARY_BENCH.replace("SETUP_RISE", f"{setup_rise:.3f}")
+                     .replace("SETUP_FALL", f"{setup_fall:.3f}"))
+    image = tmp_path / "bench.vvp"
+    compiled = subprocess.run(["iverilog", "-g2005", "-gspecify", "-o", str(image), str(bench), str(model)],
+                              capture_output=True, text=True, timeout=120)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    return [line.split() for line in run.stdout.splitlines() if line.split()[0] in ("ERR_PRE", "Q", "FALL")]
+
+
+def at(value):
+    return f"{value:.3f}"
+
+
+def test_canary_model_simulates(tmp_path):
+    library = canary_library("tt_025C_1v80")
+    capture_rise, capture_fall, t_dly_rise, t_dly_fall, clk_to_err_pre = prediction_of(library)
+    setup_rise, setup_fall = setups(library)
+    rise = lookup(library, "Q", "CLK", "rising_edge", "cell_rise")
+    fall = lookup(library, "Q", "CLK", "rising_edge", "cell_fall")
+    compare = clk_to_err_pre + setup_rise - capture_rise
+    shadow_rise, shadow_fall = capture_rise + t_dly_rise, capture_fall + t_dly_fall
+    events = simulate(tmp_path, CANARY["tt_025C_1v80"])
+
+    expected = [
+        # A rising D at its setup raises ERR_PRE clk_to_err_pre after the
+        # edge; a falling one later, by its smaller setup less capture.
+        ["ERR_PRE", "1", at(20 + clk_to_err_pre)],
+        ["Q", "1", at(20 + rise)],
+        ["FALL", "1", "1", "25.000"],
+        ["ERR_PRE", "0", at(25 + compare)],
+        ["Q", "0", at(30 + fall)],
+        ["ERR_PRE", "1", at(30 - setup_fall + capture_fall + compare)],
+        ["FALL", "0", "1", "35.000"],
+        ["ERR_PRE", "0", at(35 + compare)],
+        # an early D pulses ERR_PRE while CLK is low, from its master to its
+        # shadow delay, and no more
+        ["ERR_PRE", "1", at(36 + capture_rise + compare)],
+        ["ERR_PRE", "0", at(36 + shadow_rise + compare)],
+        ["Q", "1", at(40 + rise)],
+        ["FALL", "1", "0", "45.000"],
+        # A 50 ps low pulse reaches the master falling edge first, 20 ps
+        # long, and the shadow 40 ps long.
+        ["ERR_PRE", "1", at(46 + capture_fall + compare)],
+        ["ERR_PRE", "0", at(46.05 + capture_rise + compare)],
+        ["ERR_PRE", "1", at(46 + shadow_fall + compare)],
+        ["ERR_PRE", "0", at(46.05 + shadow_rise + compare)],
+        # A 20 ps low pulse is shorter than the 30 ps between the master
+        # delays and dropped there, and 10 ps long in the shadow.
+        ["FALL", "1", "0", "55.000"],
+        ["ERR_PRE", "1", at(56 + shadow_fall + compare)],
+        ["ERR_PRE", "0", at(56.02 + shadow_rise + compare)],
+    ]
+    assert (capture_fall - capture_rise, shadow_fall - shadow_rise) == pytest.approx((0.030, 0.010))
+    assert events == expected
+
+
+@pytest.mark.parametrize("case, capture_rise, capture_fall", [
+    ("tt sample", None, None),
+    ("ss sample", None, None),
+    ("rising D borrows", "-0.030", "0.060"),
+    ("falling D borrows", "0.045", "-0.025"),
+])
+def test_canary_err_pre_at_setup_is_on_time(tmp_path, case, capture_rise, capture_fall):
+    corner = "ss_100C_1v60" if case == "ss sample" else "tt_025C_1v80"
+    liberty = CANARY[corner]
+    if capture_rise is not None:
+        liberty = canary_garble(tmp_path, ["capture_rise : 0.050;", "capture_fall : 0.080;"],
+                                [f"capture_rise : {capture_rise};", f"capture_fall : {capture_fall};"])
+    library = parse_liberty(liberty.read_text())
+    capture_rise, capture_fall, _, _, clk_to_err_pre = prediction_of(library)
+    setup_rise, setup_fall = setups(library)
+    lead = max(setup_rise - capture_rise, setup_fall - capture_fall)
+    events = simulate(tmp_path, liberty)
+
+    rises = [float(event[2]) for event in events if event[:2] == ["ERR_PRE", "1"]]
+    after_rise = min(time for time in rises if time > 20) - 20
+    after_fall = min(time for time in rises if time > 30) - 30
+    assert at(after_rise) == at(clk_to_err_pre + lead - (setup_rise - capture_rise))
+    assert at(after_fall) == at(clk_to_err_pre + lead - (setup_fall - capture_fall))
+    # The edge with the larger setup less capture raises ERR_PRE exactly
+    # clk_to_err_pre after the edge, and the other one later.
+    assert at(min(after_rise, after_fall)) == at(clk_to_err_pre)
+    assert max(after_rise, after_fall) > clk_to_err_pre + 0.001
+
+
+SETUP_GROUP = re.compile(r"            timing \(\) \{\n                related_pin : \"CLK\";\n"
+                         r"                timing_type : \"setup_rising\";.*?\n            \}\n", re.S)
+
+SAMPLE_VALUES = dict(zip(PREDICTION, ("0.050", "0.080", "0.210", "0.190", "0.305")))
+
+
+@pytest.mark.parametrize("name", PREDICTION)
+@pytest.mark.parametrize("case", ["missing", "undeclared", "declared for pins", "declared as string",
+                                  "declared twice", "garbled", "not a number", "empty"])
+def test_bad_canary_attribute_fails_and_writes_nothing(tmp_path, name, case):
+    value = SAMPLE_VALUES[name]
+    define = f'    define ("{name}", "cell", "float");\n'
+    given = f"        {name} : {value};\n"
+    old, new, message = {
+        "missing": (given, "", f"no attribute '{name}' in cell (\"canary_dff_1\")"),
+        "undeclared": (define, "",
+                       f"attribute '{name}' of cell (\"canary_dff_1\") is not declared by define ({name}, cell, float)"),
+        "declared for pins": (define, define.replace('"cell"', '"pin"'),
+                              f"attribute '{name}' of cell (\"canary_dff_1\") is not declared"),
+        "declared as string": (define, define.replace('"float"', '"string"'),
+                               f"attribute '{name}' is declared as string"),
+        "declared twice": (define, define + f"    define ({name}, cell, float);\n",
+                           f"attribute '{name}' is declared as float, float"),
+        "garbled": (given, given.replace(value, value[:3] + "x" + value[4:]),
+                    f"attribute '{name}' of cell (\"canary_dff_1\") is not a number: '{value[:3]}x{value[4:]}'"),
+        "not a number": (given, given.replace(value, "nan"),
+                         f"attribute '{name}' of cell (\"canary_dff_1\") is not a number: 'nan'"),
+        "empty": (given, given.replace(value, '""'),
+                  f"attribute '{name}' of cell (\"canary_dff_1\") is not a number: ''"),
+    }[case]
+    liberty = canary_garble(tmp_path, old, new)
+    out = tmp_path / "out" / "canary_dff_1.v"
+    result = verilog(liberty, "canary_dff_1", CANARY_V, out)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("case, old, new, message", [
+    ("no ff group", 'ff ("IQ", "IQN") {', 'latch ("IQ", "IQN") {',
+     "cell (\"canary_dff_1\") has 0 ff groups, not one"),
+    ("clock not a pin", 'clocked_on : "CLK";', 'clocked_on : "CLK&D";',
+     "clocked_on 'CLK&D' of ff (\"IQ\", \"IQN\") is not a single pin"),
+    ("no setup group", None, None,
+     "pin D of cell (\"canary_dff_1\") has 0 setup_rising groups related to CLK, not one"),
+    ("old attributes only", ['    define ("capture_rise", "cell", "float");\n', "        capture_rise : 0.050;\n"],
+     ['    define ("capture", "cell", "float");\n', "        capture : 0.080;\n"],
+     "attribute 'capture_rise' of cell (\"canary_dff_1\") is not declared"),
+])
+def test_bad_canary_input_fails_and_writes_nothing(tmp_path, case, old, new, message):
+    if old is None:
+        content = CANARY["tt_025C_1v80"].read_text()
+        assert len(SETUP_GROUP.findall(content)) == 1
+        liberty = tmp_path / "garbled.lib"
+        liberty.write_text(SETUP_GROUP.sub("", content))
+    else:
+        liberty = canary_garble(tmp_path, old, new)
+    out = tmp_path / "out" / "canary_dff_1.v"
+    result = verilog(liberty, "canary_dff_1", CANARY_V, out)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "out").exists()
 
 
 #------------------------------------------------------------------------------
@@ -733,6 +1147,189 @@ def test_bad_datasheet_input_fails_and_writes_nothing(tmp_path, case, message):
         subprocess.run(GIT + ["-C", str(repo), "commit", "-q", "-a", "-m", "Change"], check=True)
     out = tmp_path / "doc" / "sheet.rst"
     result = datasheet("errcol4_1", template, lib, out)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (tmp_path / "doc").exists()
+
+
+#------------------------------------------------------------------------------
+# Canary datasheet
+#------------------------------------------------------------------------------
+
+CANARY_SHEET = TEMPLATES / "canary_dff_1.rst"
+ASSEMBLY     = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1",
+                "sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__dlygate4sd3_1"]
+FORM         = "ERR_PRE is an output with a constant function and no timing group."
+
+
+def canary_repo(path, files=None):
+    files = files or CANARY
+    (path / "lib").mkdir(parents=True)
+    for corner in CORNERS:
+        (path / "lib" / f"canary_{corner}.lib").write_text(pathlib.Path(files[corner]).read_text())
+    subprocess.run(GIT + ["init", "-q", str(path)], check=True)
+    subprocess.run(GIT + ["-C", str(path), "add", "lib"], check=True)
+    subprocess.run(GIT + ["-C", str(path), "commit", "-q", "-m", "Liberty files"], check=True)
+    return path
+
+
+def canary_template(path, old="@ERR_PRE_FORM@", new=FORM):
+    content = CANARY_SHEET.read_text()
+    assert old in content
+    path.write_text(content.replace(old, new))
+    return path
+
+
+@pytest.fixture(scope="module")
+def canary_sheet(tmp_path_factory):
+    repo = canary_repo(tmp_path_factory.mktemp("canary"))
+    template = canary_template(repo / "canary_dff_1.rst")
+    out = repo / "doc" / "canary_dff_1.rst"
+    result = datasheet("canary_dff_1", template, repo / "lib", out)
+    assert result.returncode == 0, result.stderr
+    return out.read_text()
+
+
+def list_tables(content):
+    """Rows of every list-table, in order of the page."""
+    found = []
+    for block in re.findall(r"^\.\. list-table::\n(?:   :.*\n)+\n((?:   \* -.*\n|     -.*\n)+)", content + "\n", re.M):
+        rows = []
+        for line in block.splitlines():
+            if line.startswith("   * -"):
+                rows.append([line[6:].strip()])
+            else:
+                rows[-1].append(line[6:].strip())
+        found.append(rows)
+    return found
+
+
+def test_canary_sheet_timing_is_ours_beside_the_kit(canary_sheet):
+    pins, timing, prediction, areas = list_tables(canary_sheet)
+    assert timing[0] == ["Figure", "Unit", "Corner", "canary_dff_1", "sky130_fd_sc_hd__dfxtp_1"]
+
+    expected = []
+    for label, kind, table, target in [
+            ("Delay CLK (rising edge) to Q, rise", "rising_edge", "cell_rise", LOAD),
+            ("Delay CLK (rising edge) to Q, fall", "rising_edge", "cell_fall", LOAD),
+            ("Setup of D to CLK (rising edge), rise", "setup_rising", "rise_constraint", SLEW),
+            ("Setup of D to CLK (rising edge), fall", "setup_rising", "fall_constraint", SLEW),
+            ("Hold of D to CLK (rising edge), rise", "hold_rising", "rise_constraint", SLEW),
+            ("Hold of D to CLK (rising edge), fall", "hold_rising", "fall_constraint", SLEW)]:
+        pin = "Q" if kind == "rising_edge" else "D"
+        for corner in CORNERS:
+            ours = lookup(canary_library(corner), pin, "CLK", kind, table)
+            kit_pin = kit_cell(corner, "sky130_fd_sc_hd__dfxtp_1").get_group("pin", pin)
+            timing_group = [t for t in kit_pin.get_groups("timing") if text(t["timing_type"]) == kind][0]
+            theirs = bilinear(timing_group.get_group(table), SLEW, target)
+            expected.append([label, "ns", corner, f"{ours:.3f}", f"{theirs:.3f}"])
+    assert [row[:4] for row in timing[1:]] == [row[:4] for row in expected]
+    for row, want in zip(timing[1:], expected):
+        assert float(row[4]) == pytest.approx(float(want[4]), abs=1e-3)
+
+
+def test_canary_sheet_prediction_takes_each_corner(canary_sheet):
+    prediction = list_tables(canary_sheet)[2]
+    assert prediction[0] == ["Attribute", "Unit"] + CORNERS
+    assert [row[0] for row in prediction[1:]] == [f"``{name}``" for name in PREDICTION]
+    assert all(row[1] == "ns" for row in prediction[1:])
+    for corner_index, corner in enumerate(CORNERS):
+        values = prediction_of(canary_library(corner))
+        assert [row[2 + corner_index] for row in prediction[1:]] == [f"{value:.3f}" for value in values]
+
+    # every figure of the table is its own, so none is taken from another
+    # attribute or corner
+    figures = [figure for row in prediction[1:] for figure in row[2:]]
+    assert len(set(figures)) == 15
+
+
+def test_canary_sheet_area_beside_the_kit(canary_sheet):
+    areas = list_tables(canary_sheet)[3]
+    kit_area = float(kit_cell("tt_025C_1v80", "sky130_fd_sc_hd__dfxtp_1")["area"])
+    total = sum(float(kit_cell("tt_025C_1v80", name)["area"]) for name in ASSEMBLY)
+    assert f"{kit_area:.2f}" == "20.02" and f"{total:.1f}" == "53.8"
+    assert areas == [["Cell", "Area (um2)"],
+                     ["canary_dff_1", "41.290"],
+                     ["sky130_fd_sc_hd__dfxtp_1", f"{kit_area:.3f}"],
+                     ["sky130_fd_sc_hd__dfxtp_1, dlxtp_1, xor2_1 and dlygate4sd3_1 together", f"{total:.3f}"]]
+
+
+def test_canary_sheet_pins_run_and_form(canary_sheet):
+    pins = list_tables(canary_sheet)[0]
+    assert [row[0] for row in pins[1:]] == ["CLK", "D", "ERR_PRE", "Q"]
+    assert pins[3][3] == "``0``" and pins[4][3] == "``IQ``"
+    assert "6 ERR_PRE in Liberty\n====================\n\n" + FORM in canary_sheet
+    assert re.search(r"that ``make char`` wrote to lib/ and that commit [0-9a-f]{7,} holds",
+                     " ".join(canary_sheet.split()))
+    assert "@" not in canary_sheet and ".. kit:" not in canary_sheet and ".. assembly:" not in canary_sheet
+
+
+def test_canary_sheet_in_ps_equals_the_one_in_ns(tmp_path, canary_sheet):
+    repo = canary_repo(tmp_path / "repo", dict(CANARY, tt_025C_1v80=CANARY_PS))
+    out = tmp_path / "sheet.rst"
+    result = datasheet("canary_dff_1", canary_template(tmp_path / "canary_dff_1.rst"), repo / "lib", out)
+    assert result.returncode == 0, result.stderr
+    assert list_tables(out.read_text()) == list_tables(canary_sheet)
+
+
+def test_canary_template_waits_for_the_err_pre_form(tmp_path):
+    repo = canary_repo(tmp_path / "repo")
+    out = tmp_path / "sheet.rst"
+    result = datasheet("canary_dff_1", CANARY_SHEET, repo / "lib", out)
+    assert result.returncode != 0
+    assert "still holds @ERR_PRE_FORM@" in result.stderr
+    assert not out.exists()
+
+
+def kit_subset(tmp_path, corners):
+    root = tmp_path / "pdk"
+    folder = root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    folder.mkdir(parents=True)
+    for corner in corners:
+        (folder / f"sky130_fd_sc_hd__{corner}.lib").symlink_to(kit_file(corner))
+    return root
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no assembly line", "needs a line '.. assembly: NAME NAME ...' for @AREAS@"),
+    ("two assembly lines", "has 2 lines '.. assembly:', not one"),
+    ("assembly of one cell", "'.. assembly:' must name at least two kit cells"),
+    ("missing assembly cell", "no cell 'sky130_fd_sc_hd__nocell'"),
+    ("no timing line", "needs @TIMING@ once on a line of its own"),
+    ("figures beside timing", "holds @FIGURES@ beside @TIMING@, @PREDICTION@ and @AREAS@"),
+    ("area differs", "area of canary_dff_1 differs between the corners: 41.290, 41.291, 41.290"),
+    ("attribute missing at ss", "no attribute 't_dly_fall' in cell (\"canary_dff_1\")"),
+    ("kit corner absent", "no kit Liberty file for ff_n40C_1v95 under PDK_ROOT"),
+])
+def test_bad_canary_sheet_input_fails_and_writes_nothing(tmp_path, case, message):
+    files = dict(CANARY)
+    template = canary_template(tmp_path / "canary_dff_1.rst")
+    env = None
+    content = template.read_text()
+    assembly = ".. assembly: " + " ".join(ASSEMBLY) + "\n"
+    if case == "no assembly line":
+        template.write_text(content.replace(assembly, ""))
+    elif case == "two assembly lines":
+        template.write_text(content.replace(assembly, assembly + assembly))
+    elif case == "assembly of one cell":
+        template.write_text(content.replace(assembly, ".. assembly: sky130_fd_sc_hd__dfxtp_1\n"))
+    elif case == "missing assembly cell":
+        template.write_text(content.replace("sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__nocell"))
+    elif case == "no timing line":
+        template.write_text(content.replace("@TIMING@", ""))
+    elif case == "figures beside timing":
+        template.write_text(content.replace("@TIMING@", "@TIMING@\n\n@FIGURES@"))
+    elif case in ("area differs", "attribute missing at ss"):
+        changed = tmp_path / "ss.lib"
+        old, new = (("area : 41.290;", "area : 41.291;") if case == "area differs"
+                    else ("        t_dly_fall : 0.412;\n", ""))
+        changed.write_text(CANARY["ss_100C_1v60"].read_text().replace(old, new))
+        files["ss_100C_1v60"] = changed
+    elif case == "kit corner absent":
+        env = dict(os.environ, PDK_ROOT=str(kit_subset(tmp_path, CORNERS[:2])))
+    repo = canary_repo(tmp_path / "repo", files)
+    out = tmp_path / "doc" / "sheet.rst"
+    result = datasheet("canary_dff_1", template, repo / "lib", out, env)
     assert result.returncode != 0
     assert message in result.stderr
     assert not (tmp_path / "doc").exists()
