@@ -12,8 +12,6 @@ XMN_CK2 clkbb clkb  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_CK2 clkbb clkb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
 * data input, db = !D
-* The PMOS of the input inverter and of both pass gates are wider than the
-* rest, so that a falling D is captured within about 20 ps of a rising one.
 XMN_DI  db    D     VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_DI  db    D     VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
@@ -24,62 +22,58 @@ XMN_MI  mq    mn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_MI  mq    mn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMN_MF1 mfn   mq    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMN_MF2 mn    clkbb mfn  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_MF1 mfp   mq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP_MF2 mn    clkb  mfp  VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP_MF1 mfp   mq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_MF2 mn    clkb  mfp  VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
 * slave latch, open while CLK is high, sn = D
 XMN_ST  sn    clkbb mq   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_ST  sn    clkb  mq   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP_ST  sn    clkb  mq   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMN_SI  sq    sn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_SI  sq    sn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMN_SF1 sfn   sq    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMN_SF2 sn    clkb  sfn  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_SF1 sfp   sq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP_SF2 sn    clkbb sfp  VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP_SF1 sfp   sq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_SF2 sn    clkbb sfp  VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
 * output
 XMN_Q   Q     sq    VGND VNB sky130_fd_pr__nfet_01v8     w=0.52 l=0.15
 XMP_Q   Q     sq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 
-* delay element, eight minimum inverters, dd = D
-* Minimum devices at the logic channel length, so that the delay slows with
-* the carry logic it guards over process, supply and temperature.
-XMN_E1  d1    D     VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_E1  d1    D     VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN_E2  d2    d1    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_E2  d2    d1    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN_E3  d3    d2    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_E3  d3    d2    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN_E4  d4    d3    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_E4  d4    d3    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN_E5  d5    d4    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_E5  d5    d4    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN_E6  d6    d5    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_E6  d6    d5    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN_E7  d7    d6    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_E7  d7    d6    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMN_E8  dd    d7    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_E8  dd    d7    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* delay element, three stacked inverters, dd = !D
+* Stacked minimum devices at the logic channel length, so that the delay
+* slows with the carry logic it guards over process, supply and temperature.
+XMN_E1A e1n   D     VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_E1B d1    D     e1n  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMP_E1A e1p   D     VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_E1B d1    D     e1p  VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMN_E2A e2n   d1    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_E2B d2    d1    e2n  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMP_E2A e2p   d1    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_E2B d2    d1    e2p  VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMN_E3A e3n   d2    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_E3B dd    d2    e3n  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMP_E3A e3p   d2    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_E3B dd    d2    e3p  VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
-* shadow latch, open while CLK is low, hn = D delayed
+* shadow latch, open while CLK is low, hn = !D delayed
 XMN_HT  hn    clkb  dd   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_HT  hn    clkbb dd   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMN_HI  hq    hn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_HI  hq    hn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP_HI  hq    hn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMN_HF1 hfn   hq    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMN_HF2 hn    clkbb hfn  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_HF1 hfp   hq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMP_HF2 hn    clkb  hfp  VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP_HF1 hfp   hq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_HF2 hn    clkb  hfp  VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
-* comparator, xn = !(mq & hq | mn & hn) is high while the latches agree
+* comparator, xn = !(mq & hn | mn & hq) is high while the latches agree
 XMN_X1  xa    mq    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMN_X2  xn    hq    xa   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_X2  xn    hn    xa   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMN_X3  xb    mn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMN_X4  xn    hn    xb   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_X4  xn    hq    xb   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_X1  xp    mq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP_X2  xp    hq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_X2  xp    hn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMP_X3  xn    mn    xp   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP_X4  xn    hn    xp   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_X4  xn    hq    xp   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMN_E   ERR_PRE xn  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_E   ERR_PRE xn  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 .ENDS
