@@ -25,8 +25,8 @@ LIBS    := $(CORNERS:%=$(BUILD)/lib/canary_%.lib)
 MODELS  := $(CELLS:%=$(BUILD)/verilog/%.v)
 TYPICAL := $(BUILD)/lib/canary_tt_025C_1v80.lib
 
-.PHONY: all cells lef extract char lib verilog views datasheets signoff test \
-        ci pending kit clean
+.PHONY: all cells lef extract char lib verilog views datasheets arrival signoff \
+        test ci pending kit clean
 
 all: cells lef views
 
@@ -104,6 +104,19 @@ datasheets:
 	for cell in $(CELLS); do \
 	    tclsh char/datasheet.tcl $$cell char/templates/$$cell.rst lib doc/cells/$$cell.rst || exit 1; \
 	done
+
+#------------------------------------------------------------------------------
+# Benches
+#------------------------------------------------------------------------------
+
+# D-arrival sweep of the extracted canary at the typical corner, which the
+# R5 test compares with the same sweep of the Verilog model in Icarus
+ARRIVAL := $(BUILD)/arrival/tt_025C_1v80/canary_dff_1.table
+
+arrival: $(ARRIVAL)
+
+$(ARRIVAL): $(BUILD)/extracted/canary_dff_1.spice benches/arrival/ngspice.tcl $(CHAR)
+	tclsh benches/arrival/ngspice.tcl canary_dff_1 tt_025C_1v80 $< $(@D) 400 -50 5
 
 #------------------------------------------------------------------------------
 # Checks

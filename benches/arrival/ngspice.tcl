@@ -1,29 +1,29 @@
 #------------------------------------------------------------------------------
-# arrival.tcl   D-arrival sweep of a canary against one clock edge
+# ngspice.tcl   D-arrival sweep of a canary against one clock edge
 #------------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach part {files corners deck ngspice} {
-    source [file join $here .. char $part.tcl]
-}
+source [file join $here .. .. char char.tcl]
 
 namespace eval arrival {
-    # clock: a first edge loads the old D, the second is swept against (ns)
-    variable first_edge  1.0
-    variable edge        4.5
+    # the swept clock edge and the input edges (ns, pF)
+    variable edge        1.0
     variable slew        0.05
     variable load        0.005
-    # high phase after the swept edge, by corner (ns)
+    # high phase after the edge, by corner (ns)
     variable high        {tt_025C_1v80 2.0 ss_100C_1v60 3.0 ff_n40C_1v95 2.0}
+    # copies in one deck; ngspice's cost per copy grows with the deck
+    variable copies      20
 }
 
 proc arrival::usage {} {
-    puts stderr "usage: tclsh benches/arrival.tcl CELL CORNER NETLIST OUTDIR FIRST_PS LAST_PS STEP_PS"
+    puts stderr "usage: tclsh benches/arrival/ngspice.tcl CELL CORNER NETLIST OUTDIR FIRST_PS LAST_PS STEP_PS"
     exit 2
 }
 
 # D arrivals counted back from the edge, from early to late (ps)
 proc arrival::points {first last step} {
+    variable edge
     foreach value [list $first $last $step] {
         if {![string is integer -strict $value]} {
             error "arrival range must be whole picoseconds, got '$value'"
@@ -32,18 +32,31 @@ proc arrival::points {first last step} {
     if {$step <= 0 || $first <= $last} {
         error "arrival range must run from early to late: $first to $last by $step"
     }
+    if {$first > 1000 * $edge - 200} {
+        error "arrival $first ps is earlier than the deck's start allows"
+    }
     set result [list]
     for {set value $first} {$value >= $last} {incr value -$step} {
         lappend result $value
     }
     if {[llength $result] > 400} {
-        error "[llength $result] arrivals is more than one deck should hold"
+        error "[llength $result] arrivals is more than one sweep should hold"
     }
     return $result
 }
 
-proc arrival::deck {cell corner netlist path arrivals} {
-    variable first_edge
+# D of one copy: the old level, then a ramp whose 50% point is ps before
+# the edge
+proc arrival::data {direction ps vdd} {
+    variable edge
+    variable slew
+    set from [expr {$direction eq "rise" ? 0 : $vdd}]
+    set to   [expr {$vdd - $from}]
+    set cross [expr {$edge - $ps / 1000.0}]
+    return [concat [list 0 $from] [deck::edge [expr {$cross - $slew / 1.2}] $slew $from $to]]
+}
+
+proc arrival::deck {cell corner netlist path directions} {
     variable edge
     variable slew
     variable load
@@ -51,101 +64,121 @@ proc arrival::deck {cell corner netlist path arrivals} {
 
     set vdd  [dict get $corner vdd]
     set fall [expr {$edge + [dict get $high [dict get $corner name]]}]
-    set stop [expr {$fall + 0.5}]
     set ports [deck::ports $netlist $cell]
 
     set lines [deck::header "$cell D-arrival sweep" $corner $netlist]
-    set clock [concat {0 0} [deck::edge $first_edge $slew 0 $vdd] \
-                            [deck::edge [expr {$first_edge + 1.0}] $slew $vdd 0] \
-                            [deck::edge $edge $slew 0 $vdd] \
-                            [deck::edge $fall $slew $vdd 0]]
-    lappend lines "vclk clk 0 [deck::pwl [half $clock $slew]]"
+    set clock [concat {0 0} [deck::edge [expr {$edge - $slew / 1.2}] $slew 0 $vdd] \
+                            [deck::edge [expr {$fall - $slew / 1.2}] $slew $vdd 0]]
+    lappend lines "vclk clk 0 [deck::pwl $clock]"
 
+    # The slave holds the old D at the start, so that the swept edge moves Q.
     set id 0
-    foreach direction {rise fall} {
-        set from [expr {$direction eq "rise" ? 0 : $vdd}]
-        set to   [expr {$vdd - $from}]
-        foreach ps $arrivals {
-            incr id
-            set cross [expr {$edge - $ps / 1000.0}]
-            set data  [concat [list 0 $from] [deck::edge [expr {$cross - $slew / 1.2}] $slew $from $to]]
-            set nodes [list]
-            foreach port $ports {
-                switch -- $port {
-                    CLK     { lappend nodes clk }
-                    D       { lappend nodes d_$id }
-                    VGND - VNB { lappend nodes 0 }
-                    VPWR - VPB { lappend nodes hi }
-                    default { lappend nodes [string tolower ${port}_$id] }
-                }
+    foreach direction $directions {
+        incr id
+        set old [expr {$direction eq "rise" ? 0 : 1}]
+        set nodes [list]
+        foreach port $ports {
+            switch -- $port {
+                CLK        { lappend nodes clk }
+                D          { lappend nodes d_$id }
+                VGND - VNB { lappend nodes 0 }
+                VPWR - VPB { lappend nodes hi }
+                default    { lappend nodes [string tolower ${port}_$id] }
             }
-            lappend lines "vd_$id d_$id 0 [deck::pwl $data]" \
-                "x$id [join $nodes " "] $cell" \
-                "cq_$id q_$id 0 ${load}p" \
-                "ce_$id err_pre_$id 0 ${load}p" \
-                ".meas tran q_$id find v(q_$id) at=[format %.4fn [expr {$fall - 0.02}]]" \
-                ".meas tran e_$id find v(err_pre_$id) at=[format %.4fn [expr {$fall - 0.02}]]" \
-                ".meas tran cq_$id trig v(clk) val=[expr {$vdd / 2}] rise=2 targ v(q_$id) val=[expr {$vdd / 2}] cross=1 td=[format %.4fn [expr {$edge - 0.2}]]"
         }
+        set sample [format %.4fn [expr {$fall - 0.02}]]
+        set half   [expr {$vdd / 2}]
+        lappend lines "vd_$id d_$id 0 [deck::pwl [data $direction 0 $vdd]]" \
+            "x$id [join $nodes " "] $cell" \
+            "cq_$id q_$id 0 ${load}p" \
+            "ce_$id err_pre_$id 0 ${load}p" \
+            {*}[deck::store $id [dict create sn $old sq [expr {!$old}]] $vdd] \
+            ".meas tran q_$id find v(q_$id) at=$sample" \
+            ".meas tran e_$id find v(err_pre_$id) at=$sample" \
+            ".meas tran cq_$id trig v(clk) val=$half rise=1 targ v(q_$id) val=$half cross=1" \
+            ".meas tran te_$id trig v(clk) val=$half rise=1 targ v(err_pre_$id) val=$half rise=1"
     }
     deck::write $path $lines
-    return [dict create stop $stop fall $fall]
+    return [expr {$fall + 0.1}]
 }
 
-# The ramp of deck::edge starts at its time; shift so the 50% point is there.
-proc arrival::half {points slew} {
-    set result [list]
-    set shift [expr {$slew / 1.2}]
-    foreach {time level} $points {
-        if {$time > 0} {
-            set time [expr {$time - $shift}]
-        }
-        lappend result $time $level
+# a delay from the clock edge in ps, or - where the output did not move
+proc arrival::picoseconds {results name} {
+    if {![dict exists $results $name]} {
+        return -
     }
-    return $result
+    return [format %.1f [expr {[dict get $results $name] * 1e12}]]
 }
 
 #------------------------------------------------------------------------------
 # Run
 #------------------------------------------------------------------------------
 
+# Every copy takes one arrival per transient; the D sources are altered
+# between transients, so that the models load once.
 proc arrival::run {cell cornername netlist outdir first last step} {
+    variable copies
     set corner [char::corner $cornername]
+    set vdd [dict get $corner vdd]
     set arrivals [points $first $last $step]
+
+    # half the copies take a rising D and half a falling one
+    set half [expr {min($copies / 2, [llength $arrivals])}]
+    set directions [concat [lrepeat $half rise] [lrepeat $half fall]]
+
     file mkdir $outdir
     set deckpath [file join $outdir $cell.sp]
-    set timing [deck $cell $corner $netlist $deckpath $arrivals]
-
+    set stop [deck $cell $corner $netlist $deckpath $directions]
     set sim [ngspice::open $deckpath]
-    set results [ngspice::tran sim 10p [format %.3fn [dict get $timing stop]] 1]
-    set cpu [ngspice::close sim]
 
-    set vdd [dict get $corner vdd]
-    set rows   [list "edge arrival_ps captured predicted"]
-    set delays [list "edge arrival_ps clk_q_ps"]
-    set id 0
-    foreach direction {rise fall} {
-        set new [expr {$direction eq "rise"}]
-        foreach ps $arrivals {
+    set rows   [dict create rise [list] fall [list]]
+    set delays [dict create rise [list] fall [list]]
+    for {set start 0} {$start < [llength $arrivals]} {incr start $half} {
+        set batch [lrange $arrivals $start [expr {$start + $half - 1}]]
+        while {[llength $batch] < $half} {
+            lappend batch [lindex $batch end]
+        }
+        set commands [list]
+        set id 0
+        foreach direction $directions {
             incr id
+            set ps [lindex $batch [expr {($id - 1) % $half}]]
+            lappend commands "alter @vd_$id\[pwl\] = \[ [char::alter_points [data $direction $ps $vdd]] \]"
+        }
+        ngspice::errors [ngspice::command sim [join $commands \n]]
+        set results [ngspice::tran sim 10p [format %.3fn $stop] 1]
+
+        set id 0
+        foreach direction $directions {
+            incr id
+            set index [expr {($id - 1) % $half}]
+            if {$start + $index >= [llength $arrivals]} continue
+            set ps [lindex $batch $index]
             foreach name [list q_$id e_$id] {
                 if {![dict exists $results $name]} {
                     error "no result $name in the sweep of $cell"
                 }
             }
+            set new [expr {$direction eq "rise"}]
             set q [expr {[dict get $results q_$id] > $vdd / 2}]
             set e [expr {[dict get $results e_$id] > $vdd / 2}]
-            set clk_q [expr {[dict exists $results cq_$id]
-                ? [format %.1f [expr {[dict get $results cq_$id] * 1e12}]] : "-"}]
-            lappend rows [format "%-4s %6d %d %d" $direction $ps \
-                [expr {$q == $new}] $e]
-            lappend delays [format "%-4s %6d %s" $direction $ps $clk_q]
+            set clk_q   [picoseconds $results cq_$id]
+            set clk_err [picoseconds $results te_$id]
+            dict lappend rows $direction [format "%-4s %6d %d %d" $direction $ps [expr {$q == $new}] $e]
+            dict lappend delays $direction [format "%-4s %6d %s %s" $direction $ps $clk_q $clk_err]
         }
     }
-    deliver [file join $outdir $cell.table] "[join $rows \n]\n"
-    deliver [file join $outdir $cell.clkq] "[join $delays \n]\n"
-    puts [format "%s %s: %d points, %.1f CPU-s" $cell $cornername \
-        [expr {2 * [llength $arrivals]}] $cpu]
+    set transients [dict get $sim transients]
+    set cpu [ngspice::close sim]
+
+    set table [concat [list "edge arrival_ps captured predicted"] \
+        [dict get $rows rise] [dict get $rows fall]]
+    set timing [concat [list "edge arrival_ps clk_q_ps clk_to_err_pre_ps"] \
+        [dict get $delays rise] [dict get $delays fall]]
+    deliver [file join $outdir $cell.table] "[join $table \n]\n"
+    deliver [file join $outdir $cell.delays] "[join $timing \n]\n"
+    puts [format "%s %s: %d points, %d transients, %.1f CPU-s" $cell $cornername \
+        [expr {2 * [llength $arrivals]}] $transients $cpu]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
