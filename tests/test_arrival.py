@@ -8,6 +8,7 @@ import subprocess
 import sys
 
 import pytest
+from liberty.parser import parse_liberty
 
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 CASES  = ROOT / "tests" / "cases"
@@ -401,3 +402,121 @@ def test_r5_icarus_and_ngspice_thresholds_agree(tmp_path):
     assert SPICE_TABLE.is_file(), (
         f"no ngspice sweep table {SPICE_TABLE.relative_to(ROOT)}; the ngspice D-arrival bench writes it")
     assert r5_disagreements(SPICE_TABLE, TYPICAL, tmp_path) == []
+
+
+#------------------------------------------------------------------------------
+# Prediction attributes against the ngspice sweep
+#------------------------------------------------------------------------------
+
+DELAYS = SPICE_TABLE.with_suffix(".delays")
+
+# Liberty values in ps, and a sweep on a 5 ps grid that bears them out
+ATTRIBUTES = {"capture_rise": 52.0, "capture_fall": 71.0, "t_dly_rise": 218.0,
+              "t_dly_fall": 262.0, "clk_to_err_pre": 195.0}
+SETUPS     = {"rise": 78.0, "fall": 69.0}
+FOUND      = {"rise": {"capture": 55.0, "pre_edge": 270.0},
+              "fall": {"capture": 75.0, "pre_edge": 335.0}}
+SWEEP      = {"rise": {70.0: 203.0, 75.0: 197.0, 80.0: 191.0},
+              "fall": {65.0: 181.0, 70.0: 188.0, 75.0: 180.0}}
+
+
+def test_attributes_borne_out_by_the_sweep_pass():
+    assert arrival.attribute_disagreements(ATTRIBUTES, SETUPS, FOUND, SWEEP, 5) == []
+
+
+@pytest.mark.parametrize("key, change, message", [
+    ("capture_rise", -3.5, "rise capture: Liberty 48.5 ps, sweep 55 ps"),
+    ("capture_rise", +4.5, "rise capture: Liberty 56.5 ps, sweep 55 ps"),
+    ("t_dly_fall", -4.5, "fall pre_edge: Liberty 328.5 ps, sweep 335 ps"),
+    ("t_dly_fall", +4.5, "fall pre_edge: Liberty 337.5 ps, sweep 335 ps"),
+])
+def test_an_attribute_just_past_the_grid_bound_fails(key, change, message):
+    attributes = dict(ATTRIBUTES, **{key: ATTRIBUTES[key] + change})
+    problems = arrival.attribute_disagreements(attributes, SETUPS, FOUND, SWEEP, 5)
+    assert message in problems
+
+
+def test_attributes_at_the_grid_bounds_pass():
+    attributes = dict(ATTRIBUTES, capture_rise=56.0, capture_fall=69.0, t_dly_rise=215.0)
+    assert arrival.attribute_disagreements(attributes, SETUPS, FOUND, SWEEP, 5) == []
+
+
+def test_swapped_edges_fail():
+    attributes = dict(ATTRIBUTES, capture_rise=71.0, capture_fall=52.0,
+                      t_dly_rise=262.0, t_dly_fall=218.0)
+    assert len(arrival.attribute_disagreements(attributes, SETUPS, FOUND, SWEEP, 5)) == 4
+
+
+# At the setups, the rise sweep reads 197 - 6 * 3 / 5 = 193.4 ps and the
+# fall sweep 181 + 7 * 4 / 5 = 186.6 ps.
+@pytest.mark.parametrize("value, passes", [(193.4, True), (196.3, True), (196.5, False),
+                                           (190.3, False), (96.7, False), (186.6, False)])
+def test_clk_to_err_pre_is_the_larger_edge_within_3_ps(value, passes):
+    attributes = dict(ATTRIBUTES, clk_to_err_pre=value)
+    problems = arrival.attribute_disagreements(attributes, SETUPS, FOUND, SWEEP, 5)
+    assert (problems == []) == passes
+
+
+def test_clk_to_err_pre_takes_the_fall_edge_when_it_is_larger():
+    later = {"rise": SWEEP["rise"],
+             "fall": {arrival_ps: delay + 20 for arrival_ps, delay in SWEEP["fall"].items()}}
+    for value, passes in ((206.6, True), (193.4, False)):
+        attributes = dict(ATTRIBUTES, clk_to_err_pre=value)
+        problems = arrival.attribute_disagreements(attributes, SETUPS, FOUND, later, 5)
+        assert (problems == []) == passes
+
+
+def test_a_setup_outside_the_sweep_or_without_err_pre_fails():
+    with pytest.raises(arrival.TableError, match="outside the swept arrivals"):
+        arrival.attribute_disagreements(ATTRIBUTES, dict(SETUPS, rise=81.0), FOUND, SWEEP, 5)
+    quiet = {"rise": {**SWEEP["rise"], 80.0: None}, "fall": SWEEP["fall"]}
+    with pytest.raises(arrival.TableError, match="ERR_PRE did not rise"):
+        arrival.attribute_disagreements(ATTRIBUTES, SETUPS, FOUND, quiet, 5)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("edge arrival_ps clk_q_ps\nrise 10 200 150\n", "bad header"),
+    ("edge arrival_ps clk_q_ps clk_to_err_pre_ps\nrise 10 200\n", "unparsed line"),
+    ("edge arrival_ps clk_q_ps clk_to_err_pre_ps\nup 10 200 150\n", "unparsed line"),
+    ("edge arrival_ps clk_q_ps clk_to_err_pre_ps\nrise 10 200 x\n", "unparsed line"),
+])
+def test_garbled_delays_fail(tmp_path, text, message):
+    path = tmp_path / "canary_dff_1.delays"
+    path.write_text(text)
+    with pytest.raises(arrival.TableError, match=message):
+        arrival.read_delays(path)
+
+
+def test_missing_delays_fail(tmp_path):
+    with pytest.raises(arrival.TableError, match="no sweep delays"):
+        arrival.read_delays(tmp_path / "none.delays")
+
+
+def liberty_prediction_ps(liberty):
+    """The five prediction attributes in ps and the setup of each D edge at
+    0.05 ns on CLK and D, from a Liberty file."""
+    library = parse_liberty(pathlib.Path(liberty).read_text())
+    cell = library.get_group("cell", "canary_dff_1")
+    scale = {"1ns": 1000.0, "1ps": 1.0}[str(library["time_unit"]).strip('"')]
+    attributes = {name: float(cell[name]) * scale for name in ATTRIBUTES}
+    setups = {}
+    for timing in cell.get_group("pin", "D").get_groups("timing"):
+        if str(timing["timing_type"]).strip('"') != "setup_rising":
+            continue
+        for edge, table in (("rise", "rise_constraint"), ("fall", "fall_constraint")):
+            group = timing.get_group(table)
+            clock = group.get_array("index_1").flatten().tolist()
+            data = group.get_array("index_2").flatten().tolist()
+            values = group.get_array("values")
+            setups[edge] = values[clock.index(0.05)][data.index(0.05)] * scale
+    assert set(setups) == {"rise", "fall"}, f"{liberty}: no setup_rising tables for D"
+    return attributes, setups
+
+
+def test_prediction_attributes_match_the_ngspice_sweep():
+    assert SPICE_TABLE.is_file(), (
+        f"no ngspice sweep table {SPICE_TABLE.relative_to(ROOT)}; the ngspice D-arrival bench writes it")
+    attributes, setups = liberty_prediction_ps(TYPICAL)
+    found = arrival.extract(arrival.read(SPICE_TABLE))
+    delays = arrival.read_delays(DELAYS)
+    assert arrival.attribute_disagreements(attributes, setups, found, delays, 5) == []

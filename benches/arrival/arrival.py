@@ -134,3 +134,59 @@ def disagreements(first, second, t_dly_ps, fraction=0.1):
                 found.append(f"{edge} {figure}: {ps(a)} ps against {ps(b)} ps, "
                              f"{ps(abs(a - b))} ps apart, limit {ps(limit)} ps")
     return found
+
+
+#------------------------------------------------------------------------------
+# Prediction attributes against a sweep
+#------------------------------------------------------------------------------
+
+def read_delays(path):
+    """clk_to_err_pre_ps of each D edge by arrival, from the delays file of
+    the ngspice sweep ('-' where ERR_PRE did not rise)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"no sweep delays {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["edge", "arrival_ps", "clk_q_ps", "clk_to_err_pre_ps"]:
+        raise TableError(f"{path}:1: bad header")
+    delays = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != 4 or fields[0] not in EDGES or not NUMBER.match(fields[1]):
+            raise TableError(f"{path}:{number}: unparsed line '{line}'")
+        value = fields[3]
+        if value != "-" and not NUMBER.match(value.lstrip("-")):
+            raise TableError(f"{path}:{number}: unparsed line '{line}'")
+        delays.setdefault(fields[0], {})[float(fields[1])] = None if value == "-" else float(value)
+    return delays
+
+
+def attribute_disagreements(attributes, setups, found, delays, step):
+    """Liberty prediction attributes (ps) that a grid sweep of step ps does
+    not bear out. A grid threshold lies at most one step above the searched
+    one, which is found to 1 ps. clk_to_err_pre is interpolated between the
+    grid arrivals around each edge's setup, and the larger of the two edges
+    must lie within 3 ps."""
+    problems = []
+    for edge in EDGES:
+        capture = attributes[f"capture_{edge}"]
+        pre_edge = capture + attributes[f"t_dly_{edge}"]
+        for figure, value in (("capture", capture), ("pre_edge", pre_edge)):
+            grid = found[edge][figure]
+            if not (-1 <= grid - value <= step + 1):
+                problems.append(f"{edge} {figure}: Liberty {ps(value)} ps, sweep {ps(grid)} ps")
+    reached = []
+    for edge in EDGES:
+        points = sorted((arrival, value) for arrival, value in delays.get(edge, {}).items())
+        setup = setups[edge]
+        around = [(a, b) for a, b in zip(points, points[1:]) if a[0] <= setup <= b[0]]
+        if not around:
+            raise TableError(f"{edge}: setup {ps(setup)} ps lies outside the swept arrivals")
+        (a0, v0), (a1, v1) = around[0]
+        if v0 is None or v1 is None:
+            raise TableError(f"{edge}: ERR_PRE did not rise for a D {ps(setup)} ps before the edge")
+        reached.append(v0 + (v1 - v0) * (setup - a0) / (a1 - a0))
+    if abs(max(reached) - attributes["clk_to_err_pre"]) > 3:
+        problems.append(f"clk_to_err_pre: Liberty {ps(attributes['clk_to_err_pre'])} ps, "
+                        f"sweep {ps(max(reached))} ps")
+    return problems
