@@ -14,19 +14,25 @@ STEP    := .ci/step
 GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLIST := $(CELLS:%=$(BUILD)/extracted/%.spice)
 
-# cells with setup and hold, which take a constraint family
-LATCHES := errhold_lat_1
+# Cells with setup and hold take a constraint family. A flip-flop joins it
+# once it is in CELLS; until its layout exists, char-schematic
+# characterises it from its schematic.
+LATCHES     := errhold_lat_1
+FLIPFLOPS   := canary_dff_1
+CONSTRAINED := $(filter $(CELLS),$(LATCHES) $(FLIPFLOPS))
 
 CHAR    := char/char.tcl char/corners.tcl char/files.tcl char/logic.tcl \
            char/deck.tcl char/search.tcl char/ngspice.tcl
 RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/char/$(corner)/%.delay) \
-                                       $(LATCHES:%=$(BUILD)/char/$(corner)/%.constraint))
+                                       $(CONSTRAINED:%=$(BUILD)/char/$(corner)/%.constraint))
+SCHEMATIC := $(foreach corner,$(CORNERS),$(FLIPFLOPS:%=$(BUILD)/schematic/$(corner)/%.delay) \
+                                         $(FLIPFLOPS:%=$(BUILD)/schematic/$(corner)/%.constraint))
 LIBS    := $(CORNERS:%=$(BUILD)/lib/canary_%.lib)
 MODELS  := $(CELLS:%=$(BUILD)/verilog/%.v)
 TYPICAL := $(BUILD)/lib/canary_tt_025C_1v80.lib
 
-.PHONY: all cells lef extract char lib verilog views datasheets signoff test \
-        ci pending kit clean
+.PHONY: all cells lef extract char char-schematic lib verilog views datasheets \
+        signoff test ci pending kit clean
 
 all: cells lef views
 
@@ -76,6 +82,19 @@ $(BUILD)/char/%.delay: $(BUILD)/extracted/$$(*F).spice char/cells/$$(*F).tcl $(C
 	tclsh char/char.tcl $(*F) $(*D) delay $< $@
 
 $(BUILD)/char/%.constraint: $(BUILD)/extracted/$$(*F).spice char/cells/$$(*F).tcl $(CHAR)
+	@mkdir -p $(@D)
+	tclsh char/char.tcl $(*F) $(*D) constraint $< $@
+
+# flip-flops from their schematics, for a look before their layout exists
+char-schematic:
+	$(MAKE) --no-print-directory -j$(NPROC) $(SCHEMATIC)
+	tclsh char/summary.tcl $(SCHEMATIC)
+
+$(BUILD)/schematic/%.delay: cells/$$(*F)/$$(*F).cdl char/cells/$$(*F).tcl $(CHAR)
+	@mkdir -p $(@D)
+	tclsh char/char.tcl $(*F) $(*D) delay $< $@
+
+$(BUILD)/schematic/%.constraint: cells/$$(*F)/$$(*F).cdl char/cells/$$(*F).tcl $(CHAR)
 	@mkdir -p $(@D)
 	tclsh char/char.tcl $(*F) $(*D) constraint $< $@
 

@@ -83,6 +83,58 @@ proc char::store {cell copy} {
     return [dict get $cell store $value]
 }
 
+# Every output takes the given load, unless the cell fixes its own (pF).
+proc char::loads {cell load} {
+    set loads [dict create]
+    foreach out [dict get $cell outputs] {
+        dict set loads $out $load
+    }
+    if {[dict exists $cell loads]} {
+        set loads [dict merge $loads [dict get $cell loads]]
+    }
+    return $loads
+}
+
+# Start of a copy: stored nets as .ic, and nets that follow the inputs'
+# levels at time 0 as .nodeset, so that the operating point converges
+# without gmin stepping.
+proc char::start {id cell copy levels vdd} {
+    set lines [deck::store $id [char::store $cell $copy] $vdd]
+    if {[dict exists $cell follow]} {
+        set values [dict create]
+        dict for {net function} [dict get $cell follow] {
+            dict set values $net [char::evaluate $function $levels]
+        }
+        lappend lines {*}[deck::store $id $values $vdd .nodeset]
+    }
+    return $lines
+}
+
+# pin levels at time 0
+proc char::initial {pins} {
+    set levels [dict create]
+    dict for {pin value} $pins {
+        dict set levels $pin [lindex $value 0]
+    }
+    return $levels
+}
+
+proc char::check_nets {cell netlist} {
+    set nets [deck::nets $netlist]
+    set names [list]
+    dict for {state levels} [expr {[dict exists $cell store] ? [dict get $cell store] : {}}] {
+        lappend names {*}[dict keys $levels]
+    }
+    if {[dict exists $cell follow]} {
+        lappend names {*}[dict keys [dict get $cell follow]]
+    }
+    foreach net $names {
+        if {![dict exists $nets [string tolower $net]]} {
+            error "$netlist has no net $net to store a state on"
+        }
+    }
+}
+
 proc char::direction {from to} {
     return [expr {$to > $from ? "rise" : "fall"}]
 }
@@ -117,7 +169,6 @@ proc char::delay_family {name cell corner netlist rundir} {
     set slots  [list $lead [expr {$lead + $length}]]
     set stop   [expr {$lead + 2 * $length}]
     set ports  [deck::ports $netlist $name]
-    set nets   [deck::nets $netlist]
 
     if {[char::combinational $cell]} {
         set arcs    [char::comb_arcs $cell]
@@ -128,13 +179,7 @@ proc char::delay_family {name cell corner netlist rundir} {
         set idle    [dict get $cell idle]
         set leakage [dict get $cell leakage]
     }
-    dict for {state levels} [expr {[dict exists $cell store] ? [dict get $cell store] : {}}] {
-        foreach net [dict keys $levels] {
-            if {![dict exists $nets [string tolower $net]]} {
-                error "$netlist has no net $net to store a state on"
-            }
-        }
-    }
+    char::check_nets $cell $netlist
 
     # copies
     set lines  [deck::header "$name [dict get $corner name] delay family" $corner $netlist]
@@ -168,19 +213,16 @@ proc char::delay_family {name cell corner netlist rundir} {
     foreach entry $copies {
         set id   [dict get $entry id]
         set copy [dict get $entry copy]
-        set loadmap [dict create]
-        foreach out [dict get $cell outputs] {
-            dict set loadmap $out [dict get $entry load]
-        }
+        set loadmap [char::loads $cell [dict get $entry load]]
         if {[dict get $entry kind] eq "leakage"} {
             lappend lines {*}[deck::copy $id $name $ports [dict get $copy pins] $loadmap $vdd]
-            lappend lines {*}[deck::store $id [char::store $cell $copy] $vdd]
+            lappend lines {*}[char::start $id $cell $copy [dict get $copy pins] $vdd]
             lappend lines ".meas tran l_${id}_0 find i(vp_$id) at=[expr {$stop - 0.01}]n"
             continue
         }
         set drive [char::drive [dict get $copy pins] [dict get $entry slew] $slots $vdd]
         lappend lines {*}[deck::copy $id $name $ports $drive $loadmap $vdd]
-        lappend lines {*}[deck::store $id [char::store $cell $copy] $vdd]
+        lappend lines {*}[char::start $id $cell $copy [char::initial [dict get $copy pins]] $vdd]
         lassign [char::related [dict get $copy pins]] pin levels
         set in [string tolower "n_${id}_$pin"]
         foreach {k slot end edge} [char::moves $levels $slots $length] {
@@ -331,7 +373,11 @@ proc char::measure {measures name} {
     if {![dict exists $measures $name]} {
         error "measure $name gave no result"
     }
-    return [dict get $measures $name]
+    set value [dict get $measures $name]
+    if {![string is double -strict $value]} {
+        error "measure $name gave \"$value\", which is no number"
+    }
+    return $value
 }
 
 # the side state with the largest delay; the first of equals
@@ -352,74 +398,305 @@ proc char::slowest {candidates} {
 # Constraint family: setup and hold by seeded secant search
 #------------------------------------------------------------------------------
 
-# Criterion of one point; larger x is the safe side. Setup: the D to Q
-# delay may grow by 10% over its value for a distant D. Hold: the stored
-# output may move by at most 10% of the supply.
+# Criterion of one point; larger x is the safe side. Setup: the delay to Q
+# (from D in a latch, from CLK in a flip-flop) may grow by 10% over its
+# value for a distant D. Hold of a latch: the stored output may move by at
+# most 10% of the supply. Hold of a flip-flop: CLK to Q may grow by 10%,
+# and the captured Q may then move by at most 10% of the supply.
 proc char::criterion {entry measures vdd} {
     set id   [dict get $entry id]
     set want [dict get $entry want]
+    set kind [dict get $entry kind]
+    if {$kind in {capture pre_edge}} {
+        return [char::prediction_criterion $entry $measures $vdd]
+    }
     set final [char::measure $measures f_$id]
     if {abs($final - [char::level $want $vdd]) > 0.5 * $vdd || ![dict exists $measures m_$id]} {
         return fail
     }
     set value [dict get $measures m_$id]
-    if {[dict get $entry kind] eq "setup"} {
+    if {$kind eq "setup"} {
         return [expr {$value / [dict get $entry reference] - 1.10}]
     }
-    return [expr {abs($value - [char::level $want $vdd]) / $vdd - 0.10}]
+    if {![dict exists $entry extreme]} {
+        return [expr {abs($value - [char::level $want $vdd]) / $vdd - 0.10}]
+    }
+    if {![dict exists $measures g_$id]} {
+        return fail
+    }
+    set pushout [expr {$value / [dict get $entry reference] - 1.10}]
+    set moved   [expr {abs([dict get $measures g_$id] - [char::level $want $vdd]) / $vdd - 0.10}]
+    return [expr {max($pushout, $moved)}]
+}
+
+# Capture and pre_edge are levels at the falling edge of CLK, which flip
+# within a picosecond, so a failing point gives no slope and is bisected.
+# pre_edge also needs the capture, because a D that the master misses
+# leaves ERR_PRE low as well.
+proc char::prediction_criterion {entry measures vdd} {
+    set id [dict get $entry id]
+    set captured [expr {abs([char::measure $measures a_$id] - [char::level [dict get $entry want] $vdd]) / $vdd - 0.5}]
+    if {$captured > 0} {
+        return fail
+    }
+    if {[dict get $entry kind] eq "capture"} {
+        return $captured
+    }
+    set flag [expr {[char::measure $measures e_$id] / $vdd - 0.5}]
+    if {$flag > 0} {
+        return fail
+    }
+    return $flag
+}
+
+# CLK to ERR_PRE with D at its setup. The master takes that D and the
+# shadow misses it, so ERR_PRE must stand high at the falling edge.
+proc char::err_delay {entry measures vdd} {
+    set id  [dict get $entry id]
+    set dir [dict get $entry dir]
+    if {abs([char::measure $measures a_$id] - [char::level [dict get $entry want] $vdd]) > 0.5 * $vdd} {
+        error "a $dir of D at its setup is not captured"
+    }
+    if {[char::measure $measures e_$id] < 0.5 * $vdd} {
+        error "ERR_PRE is low at the falling edge of CLK after a $dir of D at its setup, so a prediction has no delay"
+    }
+    return [expr {[char::measure $measures c_$id] * 1e9}]
+}
+
+# Cell attributes from the figures of each D edge: capture is the later
+# edge's, and t_dly the narrower window beyond it (ns).
+proc char::prediction_figures {figures} {
+    foreach name {capture pre_edge clk_to_err_pre} {
+        foreach dir {rise fall} {
+            if {![dict exists $figures $name $dir]} {
+                error "no $name figure of a $dir of D"
+            }
+            if {![string is double -strict [dict get $figures $name $dir]]} {
+                error "$name figure of a $dir of D is no number"
+            }
+        }
+    }
+    set capture [expr {max([dict get $figures capture rise], [dict get $figures capture fall])}]
+    set edge    [expr {min([dict get $figures pre_edge rise], [dict get $figures pre_edge fall])}]
+    set delay   [expr {max([dict get $figures clk_to_err_pre rise], [dict get $figures clk_to_err_pre fall])}]
+    return [dict create t_dly [expr {$edge - $capture}] capture $capture clk_to_err_pre $delay]
+}
+
+proc char::position {values value} {
+    foreach candidate $values i [char::indices $values] {
+        if {abs($candidate - $value) <= 1e-9 * abs($value)} {
+            return $i
+        }
+    }
+    error "$value is not on the grid $values"
+}
+
+proc char::clock_wave {active clock fall slew vdd} {
+    set full [expr {$slew / 0.6}]
+    set idle [char::level $active $vdd]
+    set busy [char::level [expr {1 - $active}] $vdd]
+    set wave [list 0 $idle {*}[deck::edge [expr {$clock - $full / 2}] $slew $idle $busy]]
+    if {$fall ne ""} {
+        lappend wave {*}[deck::edge [expr {$fall - $full / 2}] $slew $busy $idle]
+    }
+    return $wave
+}
+
+# One setup or hold copy: deck lines and its search entry
+proc char::constraint_copy {id name cell ports loads kind dir clock_slew data_slew times vdd constraint} {
+    set pin     [dict get $constraint pin]
+    set related [dict get $constraint related]
+    set out     [dict get $constraint out]
+    set active  [expr {[dict get $constraint edge] eq "fall" ? 1 : 0}]
+    set half    [expr {$vdd / 2.0}]
+    set clock   [dict get $times clock]
+    set stop    [dict get $times stop]
+    set old     [expr {$dir eq "rise" ? 0 : 1}]
+    set new     [expr {1 - $old}]
+    set want    [expr {$kind eq "setup" ? $new : $old}]
+    set node    [string tolower "n_${id}_$out"]
+    set data    [string tolower "n_${id}_$pin"]
+    set drive   [dict create $related [char::clock_wave $active $clock "" $clock_slew $vdd] \
+                    $pin [char::data_wave $kind $old $new $clock $data_slew $search::reach $vdd]]
+    set entry   [dict create id $id pin $pin related $related kind $kind dir $dir \
+                    want $want old $old new $new slew $data_slew]
+    if {[dict exists $cell ff]} {
+        dict set entry clockwave [dict get $drive $related]
+    }
+
+    set lines [deck::copy $id $name $ports $drive $loads $vdd]
+    if {[dict exists $cell ff]} {
+        set slave [expr {$kind eq "setup" ? $old : $new}]
+        lappend lines {*}[char::start $id $cell [dict create store [list $old $slave]] \
+                              [dict create $pin $old $related $active] $vdd]
+    }
+    lappend lines ".meas tran f_$id find v($node) at=[expr {$stop - 0.01}]n"
+    if {![dict exists $cell ff]} {
+        if {$kind eq "setup"} {
+            set edge [char::direction $old $new]
+            lappend lines ".meas tran m_$id trig v($data) val=$half $edge=1 targ v($node) val=$half $edge=1"
+        } else {
+            set extreme [expr {$old ? "min" : "max"}]
+            lappend lines ".meas tran m_$id $extreme v($node) from=${clock}n to=[expr {$stop - 0.01}]n"
+        }
+        return [list $lines $entry]
+    }
+
+    # Q of a flip-flop moves at the edge: toward the new D for setup, and
+    # back to the old one for hold.
+    set trigger [string tolower "n_${id}_$related"]
+    set edge    [expr {$active ? "fall" : "rise"}]
+    set moving  [expr {$kind eq "setup" ? [char::direction $old $new] : [char::direction $new $old]}]
+    lappend lines ".meas tran m_$id trig v($trigger) val=$half $edge=1 targ v($node) val=$half $moving=1"
+    if {$kind eq "hold"} {
+        set near [expr {($want ? 0.98 : 0.02) * $vdd}]
+        lappend lines ".meas tran r_$id when v($node)=$near $moving=1"
+        dict set entry extreme [expr {$want ? "min" : "max"}]
+        dict set entry node $node
+    }
+    return [list $lines $entry]
+}
+
+# One prediction copy at the lookup point: CLK rises and falls, and Q and
+# the flag are read at the falling edge.
+proc char::prediction_copy {id name cell ports loads kind dir times vdd} {
+    variable lookup_slew
+    set prediction [dict get $cell prediction]
+    set pin     [dict get $prediction pin]
+    set related [dict get $prediction related]
+    set half    [expr {$vdd / 2.0}]
+    set fall    [dict get $times fall]
+    set old     [expr {$dir eq "rise" ? 0 : 1}]
+    set new     [expr {1 - $old}]
+    set node    [string tolower "n_${id}_[dict get $prediction out]"]
+    set flag    [string tolower "n_${id}_[dict get $prediction flag]"]
+    set trigger [string tolower "n_${id}_$related"]
+    set drive   [dict create \
+                    $related [char::clock_wave 0 [dict get $times clock] $fall $lookup_slew $vdd] \
+                    $pin [char::data_wave setup $old $new [dict get $times clock] $lookup_slew $search::reach $vdd]]
+
+    set lines [deck::copy $id $name $ports $drive $loads $vdd]
+    lappend lines {*}[char::start $id $cell [dict create store [list $old $old]] \
+                          [dict create $pin $old $related 0] $vdd]
+    lappend lines ".meas tran a_$id find v($node) at=${fall}n"
+    lappend lines ".meas tran e_$id find v($flag) at=${fall}n"
+    if {$kind eq "clk_to_err_pre"} {
+        lappend lines ".meas tran c_$id trig v($trigger) val=$half rise=1 targ v($flag) val=$half rise=1"
+    }
+    set entry [dict create id $id pin $pin related $related kind $kind dir $dir \
+                   want $new old $old new $new slew $lookup_slew clockwave [dict get $drive $related]]
+    return [list $lines $entry]
+}
+
+# One transient of every copy. The settled Q of a flip-flop hold copy is
+# read afterwards, from the time at which this run's Q came within 2% of
+# its rail, where it must not move back by more than 10%.
+proc char::transient {simvar searches stop} {
+    upvar 1 $simvar sim
+    set measures [ngspice::tran sim 50p ${stop}n 1]
+    set end [expr {$stop - 0.01}]
+    set commands [list]
+    foreach entry $searches {
+        if {![dict exists $entry extreme]} continue
+        set id [dict get $entry id]
+        if {![dict exists $measures r_$id] || [dict get $measures r_$id] * 1e9 >= $end} continue
+        lappend commands "meas tran g_$id [dict get $entry extreme] v([dict get $entry node])\
+                          from=[dict get $measures r_$id] to=${end}n"
+    }
+    if {[llength $commands] > 0} {
+        set measures [dict merge $measures [ngspice::measure sim [join $commands \n]]]
+    }
+    return $measures
+}
+
+proc char::alter {entry pin wave} {
+    return "alter @v_[dict get $entry id]_[string tolower $pin]\[pwl\] = \[ [char::alter_points $wave] \]"
+}
+
+proc char::alter_data {entry x times vdd} {
+    set wave [char::data_wave [dict get $entry kind] [dict get $entry old] [dict get $entry new] \
+                  [dict get $times clock] [dict get $entry slew] $x $vdd]
+    return [char::alter $entry [dict get $entry pin] $wave]
+}
+
+# Sources of a flip-flop copy held at their starting level, or given back
+# their edges, with the same points either way.
+proc char::still {entry times vdd} {
+    set commands [list]
+    set data [char::data_wave [dict get $entry kind] [dict get $entry old] [dict get $entry new] \
+                  [dict get $times clock] [dict get $entry slew] $search::reach $vdd]
+    foreach {pin wave} [list [dict get $entry related] [dict get $entry clockwave] [dict get $entry pin] $data] {
+        set flat [list]
+        foreach {time level} $wave {
+            lappend flat $time [lindex $wave 1]
+        }
+        lappend commands [char::alter $entry $pin $flat]
+    }
+    return $commands
+}
+
+proc char::release {entry x times vdd} {
+    return [list [char::alter $entry [dict get $entry related] [dict get $entry clockwave]] \
+                 [char::alter_data $entry $x $times $vdd]]
 }
 
 proc char::constraint_family {name cell corner netlist rundir} {
     variable clock_slews
     variable data_slews
     variable constraint_load
+    variable lookup_slew
 
     set vdd   [dict get $corner vdd]
-    set half  [expr {$vdd / 2.0}]
     set reach $search::reach
     set ramp  [expr {[lindex $data_slews end] / 0.6}]
     set clock [expr {$reach + $ramp + 0.1}]
-    set stop  [expr {$clock + $reach + $ramp + [dict get $corner hold_settle]}]
+    set fall  [expr {$clock + $reach + $ramp}]
+    set stop  [expr {$fall + [dict get $corner hold_settle]}]
+    set times [dict create clock $clock fall $fall stop $stop]
     set ports [deck::ports $netlist $name]
+    set loads [char::loads $cell $constraint_load]
+    char::check_nets $cell $netlist
 
-    set lines    [deck::header "$name [dict get $corner name] constraint family" $corner $netlist]
-    set searches [list]
+    # A flip-flop's constraint deck skips devices whose terminals did not
+    # move (bypass), which saved about a fifth of its CPU time. The delay
+    # family does not, because a bypassed device's current may be off by
+    # as much as the cell's whole leakage.
+    set options [expr {[dict exists $cell ff] ? "bypass=1" : ""}]
+    set lines   [deck::header "$name [dict get $corner name] constraint family" $corner $netlist $options]
+    set searches  [list]
+    set followers [list]
     set id 0
     foreach constraint [dict get $cell constraints] {
-        set pin     [dict get $constraint pin]
-        set related [dict get $constraint related]
-        set out     [dict get $constraint out]
-        set active  [expr {[dict get $constraint edge] eq "fall" ? 1 : 0}]
         foreach kind {setup hold} {
             foreach dir {rise fall} {
-                set old [expr {$dir eq "rise" ? 0 : 1}]
-                set new [expr {1 - $old}]
                 foreach clock_slew $clock_slews ci [char::indices $clock_slews] {
                     foreach data_slew $data_slews di [char::indices $data_slews] {
                         incr id
-                        set full [expr {$clock_slew / 0.6}]
-                        set clockwave [list 0 [char::level $active $vdd] \
-                            {*}[deck::edge [expr {$clock - $full / 2}] $clock_slew \
-                                   [char::level $active $vdd] [char::level [expr {1 - $active}] $vdd]]]
-                        set want [expr {$kind eq "setup" ? $new : $old}]
-                        set node [string tolower "n_${id}_$out"]
-                        set data [string tolower "n_${id}_$pin"]
-                        set drive [dict create $related $clockwave \
-                            $pin [char::data_wave $kind $old $new $clock $data_slew $reach $vdd]]
-                        lappend lines {*}[deck::copy $id $name $ports $drive \
-                                              [dict create $out $constraint_load] $vdd]
-                        lappend lines ".meas tran f_$id find v($node) at=[expr {$stop - 0.01}]n"
-                        if {$kind eq "setup"} {
-                            set edge [char::direction $old $new]
-                            lappend lines ".meas tran m_$id trig v($data) val=$half $edge=1 targ v($node) val=$half $edge=1"
-                        } else {
-                            set extreme [expr {$old ? "min" : "max"}]
-                            lappend lines ".meas tran m_$id $extreme v($node) from=${clock}n to=[expr {$stop - 0.01}]n"
-                        }
-                        lappend searches [dict create id $id pin $pin related $related \
-                            kind $kind dir $dir ci $ci di $di want $want old $old new $new \
-                            slew $data_slew]
+                        lassign [char::constraint_copy $id $name $cell $ports $loads $kind $dir \
+                                     $clock_slew $data_slew $times $vdd $constraint] copy entry
+                        lappend lines {*}$copy
+                        lappend searches [dict merge $entry [dict create ci $ci di $di]]
                     }
+                }
+            }
+        }
+    }
+
+    # Prediction figures at the lookup point. A CLK to ERR_PRE copy takes
+    # its D arrival from the setup search of its edge, in the transient
+    # after that search ends.
+    if {[dict exists $cell prediction]} {
+        set ci [char::position $clock_slews $lookup_slew]
+        set di [char::position $data_slews $lookup_slew]
+        foreach kind {capture pre_edge clk_to_err_pre} {
+            foreach dir {rise fall} {
+                incr id
+                lassign [char::prediction_copy $id $name $cell $ports $loads $kind $dir $times $vdd] copy entry
+                lappend lines {*}$copy
+                if {$kind eq "clk_to_err_pre"} {
+                    lappend followers [dict merge $entry [dict create ci $ci di $di]]
+                } else {
+                    lappend searches $entry
                 }
             }
         }
@@ -430,11 +707,11 @@ proc char::constraint_family {name cell corner netlist rundir} {
     # Every copy passes first with a distant D, which gives setup the delay
     # that it may grow from; then every open search steps in one transient.
     set sim [ngspice::open $deck]
-    set measures [ngspice::tran sim 50p ${stop}n 1]
+    set measures [char::transient sim $searches $stop]
     set next [list]
     foreach entry $searches {
         set id [dict get $entry id]
-        if {[dict get $entry kind] eq "setup"} {
+        if {[dict get $entry kind] eq "setup" || [dict exists $entry extreme]} {
             dict set entry reference [char::measure $measures m_$id]
         }
         set f [char::criterion $entry $measures $vdd]
@@ -442,18 +719,44 @@ proc char::constraint_family {name cell corner netlist rundir} {
         lappend next $entry
     }
     set searches $next
+
+    # A flip-flop copy is held still once its search has ended, and a CLK
+    # to ERR_PRE copy until its D arrival is known, so that its edges no
+    # longer shorten the time steps of the copies still searching.
+    set quiet [dict exists $cell ff]
     while {1} {
         set commands [list]
+        set still    [list]
+        set next     [list]
         foreach entry $searches {
             set search [dict get $entry search]
-            if {[search::done $search]} continue
-            set wave [char::data_wave [dict get $entry kind] [dict get $entry old] [dict get $entry new] \
-                          $clock [dict get $entry slew] [dict get $search x] $vdd]
-            lappend commands "alter @v_[dict get $entry id]_[string tolower [dict get $entry pin]]\[pwl\] = \[ [char::alter_points $wave] \]"
+            if {![search::done $search]} {
+                lappend commands [char::alter_data $entry [dict get $search x] $times $vdd]
+            } elseif {$quiet && ![dict exists $entry still]} {
+                lappend still {*}[char::still $entry $times $vdd]
+                dict set entry still 1
+            }
+            lappend next $entry
         }
+        set searches $next
+        set next [list]
+        foreach entry $followers {
+            if {![dict exists $entry x]} {
+                set search [char::source_search $searches $entry]
+                if {[search::done $search]} {
+                    dict set entry x [search::result $search]
+                    lappend commands {*}[char::release $entry [dict get $entry x] $times $vdd]
+                } elseif {![dict exists $entry still]} {
+                    lappend still {*}[char::still $entry $times $vdd]
+                    dict set entry still 1
+                }
+            }
+            lappend next $entry
+        }
+        set followers $next
         if {[llength $commands] == 0} break
-        ngspice::errors [ngspice::command sim [join $commands \n]]
-        set measures [ngspice::tran sim 50p ${stop}n 1]
+        ngspice::errors [ngspice::command sim [join [concat $commands $still] \n]]
+        set measures [char::transient sim $searches $stop]
         set next [list]
         foreach entry $searches {
             set search [dict get $entry search]
@@ -464,24 +767,59 @@ proc char::constraint_family {name cell corner netlist rundir} {
             lappend next $entry
         }
         set searches $next
+        set next [list]
+        foreach entry $followers {
+            if {[dict exists $entry x] && ![dict exists $entry value]} {
+                dict set entry value [char::err_delay $entry $measures $vdd]
+            }
+            lappend next $entry
+        }
+        set followers $next
     }
     set transients [dict get $sim transients]
     set cpu [ngspice::close sim]
 
-    set result [dict create cell $name family constraint transients $transients cpu $cpu]
+    set result  [dict create cell $name family constraint transients $transients cpu $cpu]
+    set figures [dict create]
     foreach entry $searches {
+        set value [search::result [dict get $entry search]]
+        if {[dict get $entry kind] in {capture pre_edge}} {
+            dict set figures [dict get $entry kind] [dict get $entry dir] $value
+            continue
+        }
         set key [list [dict get $entry pin] [dict get $entry related] [dict get $entry kind] [dict get $entry dir]]
-        dict set result constraints $key [dict get $entry ci] [dict get $entry di] \
-            [search::result [dict get $entry search]]
+        dict set result constraints $key [dict get $entry ci] [dict get $entry di] $value
+    }
+    foreach entry $followers {
+        dict set figures clk_to_err_pre [dict get $entry dir] [dict get $entry value]
+    }
+    if {[dict exists $cell prediction]} {
+        dict set result prediction $figures
+        dict set result attributes [char::prediction_figures $figures]
     }
     return $result
 }
 
+# the setup search that a CLK to ERR_PRE copy takes its D arrival from
+proc char::source_search {searches follower} {
+    foreach entry $searches {
+        if {[dict get $entry kind] eq "setup"
+                && [dict get $entry pin] eq [dict get $follower pin]
+                && [dict get $entry related] eq [dict get $follower related]
+                && [dict get $entry dir] eq [dict get $follower dir]
+                && [dict get $entry ci] == [dict get $follower ci]
+                && [dict get $entry di] == [dict get $follower di]} {
+            return [dict get $entry search]
+        }
+    }
+    error "no setup search of a [dict get $follower dir] of [dict get $follower pin] at the lookup point"
+}
+
 # Data input for a search: the change's 50% point lies x before the clock
-# edge for setup and x after it for hold.
+# edge, or x after it for hold.
 proc char::data_wave {kind old new clock slew x vdd} {
     set full [expr {$slew / 0.6}]
-    set middle [expr {$kind eq "setup" ? $clock - $x : $clock + $x}]
+    set middle [expr {$kind eq "hold" ? $clock + $x : $clock - $x}]
     return [list 0 [char::level $old $vdd] \
         {*}[deck::edge [expr {$middle - $full / 2}] $slew [char::level $old $vdd] [char::level $new $vdd]]]
 }

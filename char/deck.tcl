@@ -33,7 +33,7 @@ proc deck::nets {netlist} {
     return $nets
 }
 
-proc deck::header {title corner netlist} {
+proc deck::header {title corner netlist {options ""}} {
     set pdk [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     if {![file isfile $pdk]} {
         error "no device models at $pdk"
@@ -42,7 +42,7 @@ proc deck::header {title corner netlist} {
         ".lib [list $pdk] [dict get $corner section]" \
         ".include [list [file normalize $netlist]]" \
         ".temp [dict get $corner temp]" \
-        ".option noinit klu trtol=1 reltol=1e-4" \
+        [string trim ".option noinit klu trtol=1 reltol=1e-4 $options"] \
         "vhi hi 0 [dict get $corner vdd]"]
     return $lines
 }
@@ -92,7 +92,8 @@ proc deck::copy {id cell ports drive loads vdd} {
     return $lines
 }
 
-proc deck::store {id levels vdd} {
+# Levels of internal nets at the start, as .ic or as .nodeset
+proc deck::store {id levels vdd {card .ic}} {
     set words [list]
     dict for {net level} $levels {
         lappend words "v(x$id.[string tolower $net])=[expr {$level ? $vdd : 0}]"
@@ -100,7 +101,7 @@ proc deck::store {id levels vdd} {
     if {[llength $words] == 0} {
         return [list]
     }
-    return [list ".ic [join $words " "]"]
+    return [list "$card [join $words " "]"]
 }
 
 proc deck::write {path lines} {

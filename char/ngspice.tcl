@@ -64,11 +64,21 @@ proc ngspice::command {simvar lines} {
 # left out of the result instead of stopping the run.
 proc ngspice::tran {simvar step stop {missing 0}} {
     upvar 1 $simvar sim
-    set reply [ngspice::command sim "tran $step $stop"]
+    return [ngspice::results [ngspice::command sim "tran $step $stop"] $missing]
+}
+
+# Measures on the last transient, as meas commands; one that finds no
+# crossing is left out.
+proc ngspice::measure {simvar lines} {
+    upvar 1 $simvar sim
+    return [ngspice::results [ngspice::command sim $lines] 1]
+}
+
+proc ngspice::results {reply missing} {
     if {$missing} {
         set kept [list]
         foreach line $reply {
-            if {[regexp {^\s*Error: measure\s+\S+\s+(trig|targ)} $line]
+            if {[regexp {^\s*Error: measure\s+\S+\s+(trig|targ|when)} $line]
                     || [regexp {^\s*\.?meas\s.*\sfailed!$} $line]} {
                 continue
             }

@@ -2,6 +2,8 @@
 # test_char.py   Characteriser searches, tables and failures
 #------------------------------------------------------------------------------
 
+import collections
+import itertools
 import os
 import pathlib
 import re
@@ -129,6 +131,48 @@ def test_search_without_bracket_fails(script, message):
     assert message in result.stderr
 
 
+# A level criterion, as capture and pre_edge use: a number when it passes,
+# fail otherwise, so the search bisects.
+STEP = """
+proc level {root x} {
+    expr {$x >= $root ? -0.5 : "fail"}
+}
+
+proc run {root} {
+    set search [search::start 0.0 [level $root $search::reach]]
+    while {![search::done $search]} {
+        set search [search::step $search [level $root [dict get $search x]]]
+    }
+    return [list [search::result $search] [dict get $search low] [dict get $search count]]
+}
+"""
+
+
+@pytest.mark.parametrize("root", [-0.3, 0.043, 0.2578, 0.9])
+def test_search_bisects_a_level_criterion(root):
+    result, low, count = map(float, tcl_value(f"{STEP}\nrun {root}", "search.tcl").split())
+    assert low < root <= result
+    assert result - low <= 0.001 * (1 + 1e-9)
+    assert count <= 20
+
+
+def test_level_search_limit_allows_exactly_the_needed_count():
+    count = int(tcl_value(f"{STEP}\nset search::limit 1000\nlindex [run 0.2578] 2", "search.tcl"))
+    result = tcl(f"{STEP}\nset search::limit {count}\nputs [run 0.2578]", "search.tcl")
+    assert result.returncode == 0, result.stderr
+    result = tcl(f"{STEP}\nset search::limit {count - 1}\nputs [run 0.2578]", "search.tcl")
+    assert result.returncode != 0
+    assert f"the search did not converge in {count - 1} transients" in result.stderr
+
+
+@pytest.mark.parametrize("tolerance, fits", [(0.0005, False), (0.001, True)])
+def test_level_search_stops_at_the_tolerance(tolerance, fits):
+    # bisection from a 0.2 ns bracket ends at 0.78 ps, inside 1 ps and not inside 0.5 ps
+    script = f"{STEP}\nset search::tolerance {tolerance}\nset r [run 0.2578]\nexpr {{[lindex $r 0] - [lindex $r 1]}}"
+    width = float(tcl_value(script, "search.tcl"))
+    assert width == pytest.approx(0.2 / 256, rel=1e-9) if fits else width == pytest.approx(0.2 / 512, rel=1e-9)
+
+
 #------------------------------------------------------------------------------
 # Pass criterion of one constraint point
 #------------------------------------------------------------------------------
@@ -171,6 +215,148 @@ def test_missing_final_level_is_an_error():
     result = criterion_of("id 1 kind setup want 1 reference 0.2", "m_1 0.2")
     assert result.returncode != 0
     assert "measure f_1 gave no result" in result.stderr
+
+
+#------------------------------------------------------------------------------
+# Flip-flop hold and the prediction figures
+#------------------------------------------------------------------------------
+
+def flipflop_hold(held, measures):
+    extreme = "min" if held else "max"
+    return criterion_of(f"id 1 kind hold want {held} reference 0.2 extreme {extreme} node n_1_q", measures)
+
+
+def away(level, share, vdd=1.8):
+    """A voltage share of the supply away from the rail of level."""
+    return vdd * level + (1 - 2 * level) * share * vdd
+
+
+# One figure lies just past its limit and the other well inside, in both
+# orders, so the larger must be the one reported.
+@pytest.mark.parametrize("held", [0, 1])
+@pytest.mark.parametrize("ratio, deviation, sign", [
+    (1.099, 0.05, -1), (1.101, 0.05, 1),
+    (1.05, 0.099, -1), (1.05, 0.101, 1),
+])
+def test_flipflop_hold_takes_the_larger_of_pushout_and_deviation(held, ratio, deviation, sign):
+    result = flipflop_hold(held, f"f_1 {1.8 * held} m_1 {0.2 * ratio} g_1 {away(held, deviation)}")
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout) == pytest.approx(sign * 0.001, abs=1e-9)
+
+
+@pytest.mark.parametrize("measures", [
+    "f_1 1.8 m_1 0.2",
+    "f_1 1.8 g_1 1.8",
+    "f_1 0.0 m_1 0.2 g_1 1.8",
+])
+def test_flipflop_hold_without_a_settled_capture_is_a_failure(measures):
+    result = flipflop_hold(1, measures)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "fail"
+
+
+def test_flipflop_hold_without_final_level_is_an_error():
+    result = flipflop_hold(1, "m_1 0.2 g_1 1.8")
+    assert result.returncode != 0
+    assert "measure f_1 gave no result" in result.stderr
+
+
+@pytest.mark.parametrize("want", [0, 1])
+@pytest.mark.parametrize("distance, expected", [(0.499, "-0.001"), (0.501, "fail")])
+def test_capture_is_the_level_of_q_at_the_falling_edge(want, distance, expected):
+    result = criterion_of(f"id 1 kind capture want {want}", f"a_1 {away(want, distance)} e_1 0")
+    assert result.returncode == 0, result.stderr
+    if expected == "fail":
+        assert result.stdout.strip() == "fail"
+    else:
+        assert float(result.stdout) == pytest.approx(float(expected), abs=1e-9)
+
+
+@pytest.mark.parametrize("flag, expected", [(0.499, "-0.001"), (0.501, "fail")])
+def test_pre_edge_is_the_level_of_err_pre_at_the_falling_edge(flag, expected):
+    result = criterion_of("id 1 kind pre_edge want 0", f"a_1 0 e_1 {flag * 1.8}")
+    assert result.returncode == 0, result.stderr
+    if expected == "fail":
+        assert result.stdout.strip() == "fail"
+    else:
+        assert float(result.stdout) == pytest.approx(float(expected), abs=1e-9)
+
+
+def test_pre_edge_fails_where_the_master_missed_d():
+    # ERR_PRE is low, but Q kept its old level
+    result = criterion_of("id 1 kind pre_edge want 1", "a_1 0.1 e_1 0.0")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "fail"
+
+
+@pytest.mark.parametrize("kind, measures, missing", [
+    ("capture",  "e_1 0",   "a_1"),
+    ("pre_edge", "e_1 0",   "a_1"),
+    ("pre_edge", "a_1 1.8", "e_1"),
+])
+def test_prediction_level_missing_is_an_error(kind, measures, missing):
+    result = criterion_of(f"id 1 kind {kind} want 1", measures)
+    assert result.returncode != 0
+    assert f"measure {missing} gave no result" in result.stderr
+
+
+def err_delay(measures):
+    entry = "id 1 kind clk_to_err_pre dir rise want 1"
+    return tcl(f"puts [char::err_delay {{{entry}}} {{{measures}}} 1.8]", "char.tcl")
+
+
+@pytest.mark.parametrize("flag, works", [(0.499, False), (0.501, True)])
+def test_clk_to_err_pre_needs_err_pre_high_at_the_falling_edge(flag, works):
+    result = err_delay(f"a_1 1.8 e_1 {flag * 1.8} c_1 1.5e-10")
+    if works:
+        assert result.returncode == 0, result.stderr
+        assert float(result.stdout) == pytest.approx(0.15, rel=1e-12)
+    else:
+        assert result.returncode != 0
+        assert "ERR_PRE is low at the falling edge of CLK after a rise of D at its setup" in result.stderr
+
+
+@pytest.mark.parametrize("measures, message", [
+    ("a_1 0.2 e_1 1.8 c_1 1.5e-10", "a rise of D at its setup is not captured"),
+    ("a_1 1.8 e_1 1.8",             "measure c_1 gave no result"),
+    ("e_1 1.8 c_1 1.5e-10",         "measure a_1 gave no result"),
+    ("a_1 1.8 e_1 1.8 c_1 1.5e-1x", 'measure c_1 gave "1.5e-1x", which is no number'),
+])
+def test_clk_to_err_pre_without_its_measures_fails(measures, message):
+    result = err_delay(measures)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def prediction_figures(figures):
+    text = " ".join(f"{name} {{rise {rise} fall {fall}}}" for name, (rise, fall) in figures.items())
+    return tcl(f"puts [char::prediction_figures {{{text}}}]", "char.tcl")
+
+
+# Every pick in either order: the later capture, the earlier pre_edge and
+# the later CLK to ERR_PRE, each on either edge.
+@pytest.mark.parametrize("capture, pre_edge, delay", list(itertools.product(
+    [(0.043, 0.106), (0.106, 0.043)],
+    [(0.258, 0.2625), (0.2625, 0.258)],
+    [(0.187, 0.166), (0.166, 0.187)])))
+def test_prediction_figures_pick_the_edges(capture, pre_edge, delay):
+    result = prediction_figures({"capture": capture, "pre_edge": pre_edge, "clk_to_err_pre": delay})
+    assert result.returncode == 0, result.stderr
+    figures = dict(zip(*[iter(result.stdout.split())] * 2))
+    assert float(figures["capture"]) == pytest.approx(0.106, abs=1e-12)
+    assert float(figures["t_dly"]) == pytest.approx(0.258 - 0.106, abs=1e-12)
+    assert float(figures["clk_to_err_pre"]) == pytest.approx(0.187, abs=1e-12)
+
+
+@pytest.mark.parametrize("figures, message", [
+    ({"capture": (0.04, 0.1), "pre_edge": (0.25, 0.26)}, "no clk_to_err_pre figure of a rise of D"),
+    ({"capture": (0.04, 0.1), "pre_edge": (0.25, "0.2.6"), "clk_to_err_pre": (0.1, 0.1)},
+     "pre_edge figure of a fall of D is no number"),
+])
+def test_prediction_figures_missing_or_garbled_fail(figures, message):
+    result = prediction_figures(figures)
+    assert result.returncode != 0
+    assert message in result.stderr
 
 
 #------------------------------------------------------------------------------
@@ -305,6 +491,105 @@ def test_tolerant_transient_drops_only_measure_failures():
     assert "Timestep too small" in result.stderr
 
 
+WHEN_MISSED = ["Error: measure  r_3  when(WHEN) : out of interval",
+               " .meas tran r_3 when v(n_3_q)=0.036 fall=1 failed!"]
+
+
+def test_tolerant_transient_drops_missed_when_crossings():
+    result = fake_tran([MEASURED, *WHEN_MISSED, FINAL], 1)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "d_1_1 6.511299e-11 f_2 1.799969e+00"
+
+    result = fake_tran([MEASURED, *WHEN_MISSED, FINAL], 0)
+    assert result.returncode != 0
+    assert "r_3" in result.stderr
+
+
+# ngspice stands in as a procedure that logs what it was sent
+SENT = """
+proc ngspice::command {simvar lines} {
+    global sent replies
+    lappend sent $lines
+    set reply [lindex $replies 0]
+    set replies [lrange $replies 1 end]
+    return $reply
+}
+set sim [dict create chan {} transients 0]
+"""
+
+
+def settled(replies, entries):
+    script = (f"{SENT}set replies [list {' '.join(tcl_list(reply) for reply in replies)}]\n"
+              f"set measures [char::transient sim [list {entries}] 4.76]\n"
+              "puts [join [lrange $sent 1 end] \\n]\nputs $measures")
+    return tcl(script, "char.tcl")
+
+
+def test_settled_extreme_starts_where_this_run_came_near_the_rail():
+    entries = ("{id 1 kind hold extreme min node n_1_q} {id 2 kind hold extreme max node n_2_q} "
+               "{id 3 kind hold extreme max node n_3_q} {id 4 kind hold extreme max node n_4_q} "
+               "{id 5 kind setup}")
+    tran = ["r_1 = 2.3e-09", "r_2 = 4.76e-09", "r_4 = 4.74e-09", "r_5 = 2.0e-09"]
+    meas = ["ngspice 3 -> meas tran g_1 min v(n_1_q) from=2.3e-09 to=4.75n",
+            "g_1                 =  1.790000e+00 at=  2.400000e-09",
+            "g_4                 =  3.600000e-02 at=  4.740000e-09"]
+    result = settled([tran, meas], entries)
+    assert result.returncode == 0, result.stderr
+    *sent, measures = result.stdout.splitlines()
+    commands = [" ".join(command.split()) for command in sent]
+    assert commands == ["meas tran g_1 min v(n_1_q) from=2.3e-09 to=4.75n",
+                        "meas tran g_4 max v(n_4_q) from=4.74e-09 to=4.75n"]
+    assert dict(zip(*[iter(measures.split())] * 2)) == {
+        "r_1": "2.3e-09", "r_2": "4.76e-09", "r_4": "4.74e-09", "r_5": "2.0e-09",
+        "g_1": "1.790000e+00", "g_4": "3.600000e-02"}
+
+
+def test_settled_extreme_reply_with_an_error_fails():
+    entries = "{id 1 kind hold extreme min node n_1_q}"
+    result = settled([["r_1 = 2.3e-09"], ["Error: no such vector n_1_q"]], entries)
+    assert result.returncode != 0
+    assert "no such vector n_1_q" in result.stderr
+
+
+def alters(text):
+    """Source name and points of each alter command."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"alter @v_\d+_(\w+)\[pwl\] = \[ (.*) \]", line.strip())
+        assert match, line
+        numbers = [float(word.replace("e-9", "")) if word.endswith("e-9") else float(word)
+                   for word in match.group(2).split()]
+        found[match.group(1)] = list(zip(numbers[0::2], numbers[1::2]))
+    return found
+
+
+STILL = ("set entry {id 5 pin D related CLK kind pre_edge dir rise old 0 new 1 slew 0.05 "
+         "clockwave {0 0 1.8883333333333334 0 1.9716666666666667 1.8 3.7133333333333334 1.8 "
+         "3.7966666666666664 0}}\n"
+         "set times {clock 1.93 fall 3.755 stop 4.755}\n")
+
+
+def test_held_still_sources_keep_their_points_at_the_start_level():
+    result = tcl(f"{STILL}puts [join [char::still $entry $times 1.8] \\n]", "char.tcl")
+    assert result.returncode == 0, result.stderr
+    sources = alters(result.stdout)
+    assert [time for time, _ in sources["clk"]] == pytest.approx([0, 1.8883333, 1.9716667, 3.7133333, 3.7966667],
+                                                                 abs=1e-5)
+    assert {level for _, level in sources["clk"]} == {0}
+    assert len(sources["d"]) == 3 and {level for _, level in sources["d"]} == {0}
+
+
+def test_released_sources_take_back_their_edges():
+    result = tcl(f"{STILL}puts [join [char::release $entry 0.25 $times 1.8] \\n]", "char.tcl")
+    assert result.returncode == 0, result.stderr
+    sources = alters(result.stdout)
+    assert [level for _, level in sources["clk"]] == [0, 0, 1.8, 1.8, 0]
+    (start, low), (first, _), (last, high) = sources["d"]
+    assert (start, low, high) == (0, 0, 1.8)
+    # the D ramp's middle lies 0.25 ns before the CLK edge
+    assert (first + last) / 2 == pytest.approx(1.93 - 0.25, abs=1e-6)
+
+
 #------------------------------------------------------------------------------
 # End to end on an inverter
 #------------------------------------------------------------------------------
@@ -312,12 +597,13 @@ def test_tolerant_transient_drops_only_measure_failures():
 INVERTER = "char_inverter"
 
 
-def tree(path):
-    """A copy of the characteriser that knows only the test inverter."""
+def tree(path, cells=(INVERTER,)):
+    """A copy of the characteriser that knows only the test cells."""
     (path / "char" / "cells").mkdir(parents=True)
     for part in CHAR.glob("*.tcl"):
         shutil.copy(part, path / "char")
-    shutil.copy(CASES / f"{INVERTER}.tcl", path / "char" / "cells")
+    for cell in cells:
+        shutil.copy(CASES / f"{cell}.tcl", path / "char" / "cells")
     return path / "char"
 
 
@@ -381,6 +667,7 @@ def test_inverter_tables_grow_with_load(inverter):
 def test_inverter_liberty(inverter):
     result, out = inverter
     library = parse_liberty(out.read_text())
+    assert not library.defines
     cell = library.get_group("cell", INVERTER)
     assert float(cell["area"]) == pytest.approx(1.38 * 2.72, abs=1e-4)
     assert text(cell["cell_footprint"]) == "inverter"
@@ -444,6 +731,319 @@ def test_bad_result_writes_no_liberty(tmp_path, content, message):
     assert message in run.stderr
     assert not out.exists()
     assert not out.parent.exists() or not list(out.parent.glob(f"{out.name}.*.tmp"))
+
+
+#------------------------------------------------------------------------------
+# Flip-flop decks
+#------------------------------------------------------------------------------
+
+CANARY = "char_canary"
+PORTS  = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "ERR_PRE", "Q"]
+
+# nets that follow the inputs in the test canary
+FOLLOW = {"clkb": ("CLK", 0), "clkbb": ("CLK", 1), "db": ("D", 0), "d1": ("D", 0),
+          "d2": ("D", 1), "d3": ("D", 0), "dd": ("D", 1)}
+
+
+def deck_only(char, cell, family, netlist, result):
+    """The deck that char.tcl writes, with ngspice stopped before it starts."""
+    script = (f"set argv0 none\nsource {{{char / 'char.tcl'}}}\n"
+              "proc ngspice::open {deck} { error \"deck written\" }\n"
+              f"catch {{char::main {{{cell} tt_025C_1v80 {family} {{{netlist}}} {{{result}}}}}}} message\n"
+              "puts $message")
+    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
+    assert run.stdout.strip() == "deck written", run.stdout + run.stderr
+    return (pathlib.Path(f"{result}.run") / f"{family}.sp").read_text().splitlines()
+
+
+def starts(deck):
+    """Level of each copy's CLK and D at time 0, from its instance line."""
+    sources = {}
+    for line in deck:
+        if match := re.match(r"v_(\d+)_(clk|d) \S+ 0 pwl\(0n (\S+)", line):
+            sources[match.group(1), match.group(2).upper()] = float(match.group(3)) > 0.9
+    levels = {}
+    for line in deck:
+        if match := re.match(rf"x(\d+) (.*) {CANARY}$", line):
+            id, nodes = match.group(1), dict(zip(PORTS, match.group(2).split()))
+            levels[id] = {pin: sources[id, pin] if (id, pin) in sources else nodes[pin] == "hi"
+                          for pin in ("CLK", "D")}
+    return levels
+
+
+def cards(deck, card):
+    found = {}
+    for line in deck:
+        if line.startswith(card + " "):
+            for id, net, volts in re.findall(r"v\(x(\d+)\.(\w+)\)=(\S+)", line):
+                found.setdefault(id, {})[net] = float(volts)
+    return found
+
+
+@pytest.mark.parametrize("family, copies", [("delay", 2 * 25 + 2 * 5 + 2), ("constraint", 16 + 6)])
+def test_flipflop_deck_starts_every_copy_in_a_known_state(tmp_path, family, copies):
+    char = tree(tmp_path, [CANARY])
+    deck = deck_only(char, CANARY, family, CASES / f"{CANARY}.spice", tmp_path / f"{CANARY}.{family}")
+    # bypass would spoil the leakage of the delay family
+    options = [line for line in deck if line.startswith(".option ")]
+    assert options == [".option noinit klu trtol=1 reltol=1e-4" + " bypass=1" * (family == "constraint")]
+
+    levels, stored, guessed = starts(deck), cards(deck, ".ic"), cards(deck, ".nodeset")
+    assert len(levels) == copies
+    assert set(stored) == set(guessed) == set(levels)
+    for id, pins in levels.items():
+        assert stored[id]["xn"] == 1.8
+        assert stored[id]["mq"] == stored[id]["hn"] == 1.8 - stored[id]["mn"] == 1.8 - stored[id]["hq"]
+        assert stored[id]["sn"] == 1.8 - stored[id]["sq"]
+        assert guessed[id] == {net: 1.8 * (pins[pin] == level) for net, (pin, level) in FOLLOW.items()}, id
+        if not pins["CLK"]:
+            assert (stored[id]["mq"] == 1.8) == pins["D"], id
+        assert f"c_{id}_err_pre n_{id}_err_pre 0 0.005p" in deck
+
+
+def test_flipflop_delay_deck_loads_q_on_the_grid(tmp_path):
+    char = tree(tmp_path, [CANARY])
+    deck = deck_only(char, CANARY, "delay", CASES / f"{CANARY}.spice", tmp_path / f"{CANARY}.delay")
+    loads = collections.Counter(float(match.group(1)) for line in deck
+                                if (match := re.match(r"c_\d+_q \S+ 0 (\S+)p$", line)))
+    # two arcs over five slews at each load, then idle and leakage copies
+    assert loads == {load: 2 * 5 for load in LOADS} | {0.0005: 2 * 5 + 2 * 5 + 2}
+
+
+def test_flipflop_constraint_deck_stores_the_value_before_the_edge(tmp_path):
+    char = tree(tmp_path, [CANARY])
+    deck = deck_only(char, CANARY, "constraint", CASES / f"{CANARY}.spice", tmp_path / f"{CANARY}.constraint")
+    stored, levels = cards(deck, ".ic"), starts(deck)
+    # copies 1-8 setup, 9-16 hold, 17-22 capture, pre_edge, CLK to ERR_PRE; rise before fall
+    for id in map(str, range(1, 23)):
+        old = 1.8 * (levels[id]["D"])
+        assert stored[id]["mq"] == old, id
+        kind = "hold" if 9 <= int(id) <= 16 else "other"
+        assert stored[id]["sn"] == (1.8 - old if kind == "hold" else old), id
+    names = collections.Counter(match.group(1) for line in deck if (match := re.match(r"\.meas tran ([a-z])_\d+ ", line)))
+    assert names == {"f": 16, "m": 16, "r": 8, "a": 6, "e": 6, "c": 2}
+    clocks = [line for line in deck if re.match(r"v_(1[7-9]|2[0-2])_clk ", line)]
+    # CLK of the prediction copies rises and falls
+    assert len(clocks) == 6
+    assert all(len(re.search(r"pwl\((.*)\)", line).group(1).split()) == 10 for line in clocks)
+
+
+@pytest.mark.parametrize("family", ["delay", "constraint"])
+def test_latch_deck_keeps_its_settings(tmp_path, family):
+    char = tree(tmp_path, [])
+    shutil.copy(CHAR / "cells" / "errhold_lat_1.tcl", char / "cells")
+    netlist = ROOT / "cells" / "errhold_lat_1" / "errhold_lat_1.cdl"
+    deck = deck_only(char, "errhold_lat_1", family, netlist, tmp_path / f"errhold_lat_1.{family}")
+    assert ".option noinit klu trtol=1 reltol=1e-4" in deck
+    assert not [line for line in deck if line.startswith(".nodeset") or "err_pre" in line]
+
+
+#------------------------------------------------------------------------------
+# End to end on a test canary
+#------------------------------------------------------------------------------
+
+# One table point keeps the test canary's constraint family at one
+# transient of ten copies per search step.
+ONE_POINT = """
+set char::slews            {0.05}
+set char::loads            {0.005}
+set char::clock_slews      {0.05}
+set char::data_slews       {0.05}
+set char::capacitance_slew 0
+"""
+
+
+def result_text(path, *keys):
+    script = (f"set handle [open {{{path}}}]; set result [read $handle]; close $handle\n"
+              f"puts [dict get $result {' '.join(map(str, keys))}]")
+    return tcl_value(script)
+
+
+@pytest.fixture(scope="module")
+def canary(tmp_path_factory):
+    path = tmp_path_factory.mktemp("canary")
+    char = tree(path, [CANARY])
+    with open(char / "corners.tcl", "a") as handle:
+        handle.write(ONE_POINT)
+    result = path / "results" / f"{CANARY}.constraint"
+    run = subprocess.run(["tclsh", str(char / "char.tcl"), CANARY, "tt_025C_1v80", "constraint",
+                          str(CASES / f"{CANARY}.spice"), str(result)],
+                         capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stderr
+    figures = {}
+    for kind in ("setup", "hold"):
+        for dir in ("rise", "fall"):
+            figures[kind, dir] = float(result_text(result, "constraints", f"{{D CLK {kind} {dir}}}", 0, 0))
+    for name in ("capture", "pre_edge", "clk_to_err_pre"):
+        for dir in ("rise", "fall"):
+            figures[name, dir] = float(result_text(result, "prediction", name, dir))
+    return char, result, figures
+
+
+def test_canary_thresholds_lie_in_order(canary):
+    _, result, figures = canary
+    for dir in ("rise", "fall"):
+        # a D change the hold allows lies before the D arrival the capture needs
+        assert -figures["hold", dir] < figures["capture", dir] < figures["setup", dir] < figures["pre_edge", dir]
+        assert 0 < figures["clk_to_err_pre", dir] < 1
+    assert int(result_text(result, "transients")) <= 20 + 2
+
+    attributes = dict(zip(*[iter(result_text(result, "attributes").split())] * 2))
+    capture = max(figures["capture", "rise"], figures["capture", "fall"])
+    assert float(attributes["capture"]) == capture
+    assert float(attributes["t_dly"]) == min(figures["pre_edge", "rise"], figures["pre_edge", "fall"]) - capture
+    assert float(attributes["clk_to_err_pre"]) == max(figures["clk_to_err_pre", "rise"], figures["clk_to_err_pre", "fall"])
+
+
+CHECK_DECK = """* char_canary thresholds
+*------------------------------------------------------------------------------
+* check.sp   Test canary at and just past each searched threshold
+*------------------------------------------------------------------------------
+
+.lib {models} tt
+.include {netlist}
+.temp 25
+.option noinit klu trtol=1 reltol=1e-4
+
+vdd vdd 0 1.8
+{copies}
+.end
+"""
+
+RISE_AT = 2.0
+FALL_AT = 3.8
+RAMP    = 0.05 / 0.6
+
+
+def check_copy(id, dir, arrival):
+    """One copy whose D changes arrival ns before the CLK edge."""
+    old, new = (0, 1.8) if dir == "rise" else (1.8, 0)
+    middle = RISE_AT - arrival
+    master = "mn {} mq {} hn {} hq {} sn {} sq {} xn 1.8".format(1.8 - old, old, old, 1.8 - old, old, 1.8 - old)
+    levels = dict(zip(master.split()[0::2], master.split()[1::2]))
+    edge = "rise" if dir == "rise" else "fall"
+    return "\n".join([
+        f"vc{id} clk{id} 0 pwl(0 0 {RISE_AT - RAMP / 2}n 0 {RISE_AT + RAMP / 2}n 1.8 {FALL_AT - RAMP / 2}n 1.8 {FALL_AT + RAMP / 2}n 0)",
+        f"vd{id} d{id} 0 pwl(0 {old} {middle - RAMP / 2}n {old} {middle + RAMP / 2}n {new})",
+        f"x{id} clk{id} d{id} 0 0 vdd vdd e{id} q{id} {CANARY}",
+        f"ce{id} e{id} 0 5f",
+        f"cq{id} q{id} 0 5f",
+        ".ic " + " ".join(f"v(x{id}.{net})={volts}" for net, volts in levels.items()),
+        f".meas tran q{id} find v(q{id}) at={FALL_AT}n",
+        f".meas tran e{id} find v(e{id}) at={FALL_AT}n",
+        f".meas tran k{id} trig v(clk{id}) val=0.9 rise=1 targ v(q{id}) val=0.9 {edge}=1",
+    ])
+
+
+def test_canary_thresholds_against_a_second_simulation(canary, tmp_path):
+    _, _, figures = canary
+    copies, points = [], {}
+    for dir in ("rise", "fall"):
+        for name, arrival in [("reference", 1.0),
+                              ("setup", figures["setup", dir]), ("setup short", figures["setup", dir] - 0.002),
+                              ("capture", figures["capture", dir]), ("capture short", figures["capture", dir] - 0.002),
+                              ("pre_edge", figures["pre_edge", dir]), ("pre_edge short", figures["pre_edge", dir] - 0.002)]:
+            points[name, dir] = len(copies) + 1
+            copies.append(check_copy(len(copies) + 1, dir, arrival))
+    deck = tmp_path / "check.sp"
+    deck.write_text(CHECK_DECK.format(models=kit_models(), netlist=CASES / f"{CANARY}.spice",
+                                      copies="\n".join(copies)))
+    measures = ngspice(deck, tmp_path, tran="50p 4.5n")
+
+    for dir in ("rise", "fall"):
+        new = 1.8 if dir == "rise" else 0.0
+        def figure(letter, name):
+            return measures[f"{letter}{points[name, dir]}"]
+        reference = figure("k", "reference")
+        assert figure("k", "setup") / reference <= 1.10 + 1e-3, dir
+        assert f"k{points['setup short', dir]}" not in measures or figure("k", "setup short") / reference > 1.10, dir
+        assert abs(figure("q", "capture") - new) < 0.9, dir
+        assert abs(figure("q", "capture short") - new) > 0.9, dir
+        assert abs(figure("q", "pre_edge") - new) < 0.9 and figure("e", "pre_edge") < 0.9, dir
+        assert figure("e", "pre_edge short") > 0.9, dir
+
+
+def canary_delay_result(path):
+    """A made-up delay family result of the test canary on the one-point grid."""
+    arc = ("{from CLK to Q type rising_edge sense non_unate "
+           "rise {delay {{0.21}} slew {{0.034}} energy {{0.0193}}} "
+           "fall {delay {{0.23}} slew {{0.023}} energy {{0.0211}}} charge {rise 0.00132 fall 0.00133}}")
+    path.write_text(
+        f"cell {CANARY} family delay transients 1 cpu 1.0 arcs {{{arc}}} "
+        "capacitance {CLK {rise 0.00132 fall 0.00133} D {rise 0.00217 fall 0.00218}} "
+        "idle_energy {CLK {rise 0.0102 fall 0.0134} D {rise 0.0675 fall 0.0634}} "
+        "leakage {D&CLK&Q 0.1434 !D&!CLK&!Q 0.1370} corner tt_025C_1v80\n")
+
+
+@pytest.fixture(scope="module")
+def canary_liberty(canary):
+    char, result, figures = canary
+    canary_delay_result(result.parent / f"{CANARY}.delay")
+    out = result.parent.parent / "lib" / "canary.lib"
+    run = subprocess.run(["tclsh", str(char / "liberty.tcl"), "tt_025C_1v80", str(result.parent), str(CASES),
+                          str(out), CANARY], capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    return parse_liberty(out.read_text()), result, figures
+
+
+def test_canary_liberty_declares_and_gives_the_attributes(canary_liberty):
+    library, result, _ = canary_liberty
+    assert [(define.attribute_name, define.group_name, define.attribute_type) for define in library.defines] == \
+        [(text(name), "cell", "float") for name in ("t_dly", "capture", "clk_to_err_pre")]
+    cell = library.get_group("cell", CANARY)
+    attributes = dict(zip(*[iter(result_text(result, "attributes").split())] * 2))
+    for name, value in attributes.items():
+        assert float(cell[name]) == pytest.approx(float(value), rel=1e-5)
+
+
+def test_canary_liberty_is_a_flipflop_with_a_silent_err_pre(canary_liberty):
+    library, _, figures = canary_liberty
+    cell = library.get_group("cell", CANARY)
+    assert text(cell["cell_footprint"]) == "canary"
+    storage = cell.get_group("ff")
+    assert [text(arg) for arg in storage.args] == ["IQ", "IQN"]
+    assert text(storage["next_state"]) == "D" and text(storage["clocked_on"]) == "CLK"
+    assert text(cell.get_group("pin", "CLK")["clock"]) == "true"
+    assert sorted(text(group["when"]) for group in cell.get_groups("leakage_power")) == ["!D&!CLK&!Q", "D&CLK&Q"]
+
+    flag = cell.get_group("pin", "ERR_PRE")
+    assert text(flag["direction"]) == "output" and text(flag["function"]) == "0"
+    assert not flag.get_groups("timing") and not flag.get_groups("internal_power")
+    assert flag.get("max_capacitance") is None
+
+    out = cell.get_group("pin", "Q")
+    assert text(out["function"]) == "IQ"
+    (timing,) = out.get_groups("timing")
+    assert (text(timing["related_pin"]), text(timing["timing_type"]), text(timing["timing_sense"])) == \
+        ("CLK", "rising_edge", "non_unate")
+
+    kinds = {}
+    for group in cell.get_group("pin", "D").get_groups("timing"):
+        assert text(group["related_pin"]) == "CLK"
+        kinds[text(group["timing_type"])] = group
+    assert sorted(kinds) == ["hold_rising", "setup_rising"]
+    for kind, group in kinds.items():
+        for dir in ("rise", "fall"):
+            value = group.get_group(f"{dir}_constraint").get_array("values")[0][0]
+            assert value == pytest.approx(figures[kind.split("_")[0], dir], rel=1e-5)
+
+
+def test_liberty_without_the_attribute_figures_fails(canary, tmp_path):
+    char, result, _ = canary
+    results = tmp_path / "results"
+    results.mkdir()
+    canary_delay_result(results / f"{CANARY}.delay")
+    text_of = result.read_text()
+    stripped = tcl_value(f"set handle [open {{{result}}}]; set r [read $handle]; close $handle\n"
+                         "dict unset r attributes; set r")
+    (results / f"{CANARY}.constraint").write_text(stripped + "\n")
+    assert "attributes" in text_of
+    out = tmp_path / "lib" / "canary.lib"
+    run = subprocess.run(["tclsh", str(char / "liberty.tcl"), "tt_025C_1v80", str(results), str(CASES),
+                          str(out), CANARY], capture_output=True, text=True, timeout=120)
+    assert run.returncode != 0
+    assert "char_canary: no figure for attribute t_dly" in run.stderr
+    assert not out.exists()
 
 
 #------------------------------------------------------------------------------
@@ -573,9 +1173,9 @@ cl x 0 {load}p
 """
 
 
-def ngspice(deck, cwd):
+def ngspice(deck, cwd, tran="10p 9n"):
     commands = ("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-                f"source {deck}\ntran 10p 9n\nquit\n")
+                f"source {deck}\ntran {tran}\nquit\n")
     run = subprocess.run(["ngspice", "-p"], input=commands, cwd=cwd, capture_output=True,
                          text=True, timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert run.returncode == 0, run.stdout + run.stderr

@@ -101,6 +101,36 @@ edge that moves Q by less than 10% of the supply. The constraint family of a
 cell runs every search point of a transient at once, with `alter` on the
 data sources between transients, so the kit's models load once.
 
+Setup and hold of a flip-flop are found in the same way against the rising
+edge of CLK. Setup is the D arrival at which CLK to Q has grown by 10% over
+its value with D settled 1 ns before the edge. Hold is the earliest D change
+after the edge that keeps CLK to Q within 10% and lets Q, once it is within
+2% of its rail, move back by less than 10% of the supply. Every copy of a
+flip-flop starts from `.ic` levels on its latch nets and `.nodeset` levels
+on the nets that follow CLK and D, so the operating point needs no gmin
+stepping. Its constraint deck skips devices whose terminals did not move
+(ngspice's bypass option), and a copy whose search has ended is held still,
+so the copies still searching take longer time steps. The delay family runs
+without bypass, which would leave each device's current off by up to the
+cell's whole leakage. The input energy of the
+canary's D is taken while CLK is low, where the master, the shadow and the
+comparator follow D and ERR_PRE pulses.
+
+The canary's prediction figures come from the same ngspice process, at
+0.05 ns slews on CLK and D and 5 fF on Q and ERR_PRE, with CLK falling
+about 1.8 ns after it rises. For each D edge, capture is the latest D
+arrival at which Q holds the new value at the falling edge of CLK, and
+pre_edge the arrival below which ERR_PRE is high there. Both are levels
+that flip within a picosecond, so their searches halve the bracket. CLK to
+ERR_PRE is taken with D at the setup of its edge, in the transient after
+that setup is found. The Liberty file gives the later edge's capture, the
+earlier edge's pre_edge less that capture (t_dly) and the later edge's CLK
+to ERR_PRE as user-defined cell attributes, and the result file keeps the
+figures of each edge for the datasheet.
+
+Until a flip-flop's layout exists, `make char-schematic` characterises it
+from its CDL into build/schematic/.
+
 max_capacitance is the largest characterised load, 0.06 pF, unless the
 slowest output slew of any arc reaches the 1.5 ns max_transition inside the
 table, in which case it is the load at which it does.
