@@ -165,12 +165,12 @@ def test_level_search_limit_allows_exactly_the_needed_count():
     assert f"the search did not converge in {count - 1} transients" in result.stderr
 
 
-@pytest.mark.parametrize("tolerance, fits", [(0.0005, False), (0.001, True)])
-def test_level_search_stops_at_the_tolerance(tolerance, fits):
-    # bisection from a 0.2 ns bracket ends at 0.78 ps, inside 1 ps and not inside 0.5 ps
-    script = f"{STEP}\nset search::tolerance {tolerance}\nset r [run 0.2578]\nexpr {{[lindex $r 0] - [lindex $r 1]}}"
-    width = float(tcl_value(script, "search.tcl"))
-    assert width == pytest.approx(0.2 / 256, rel=1e-9) if fits else width == pytest.approx(0.2 / 512, rel=1e-9)
+# The search brackets 0.2578 between 0.15 and 0.35 ns, so eight halvings
+# reach 0.2 / 256 ns; a tolerance just below that takes a ninth.
+@pytest.mark.parametrize("tolerance, width", [(0.2 / 256, 0.2 / 256), (0.2 / 256 * (1 - 1e-6), 0.2 / 512)])
+def test_level_search_stops_at_the_tolerance(tolerance, width):
+    script = f"{STEP}\nset search::tolerance {tolerance!r}\nset r [run 0.2578]\nexpr {{[lindex $r 0] - [lindex $r 1]}}"
+    assert float(tcl_value(script, "search.tcl")) == pytest.approx(width, rel=1e-9)
 
 
 #------------------------------------------------------------------------------
@@ -826,6 +826,33 @@ def test_flipflop_constraint_deck_stores_the_value_before_the_edge(tmp_path):
     # CLK of the prediction copies rises and falls
     assert len(clocks) == 6
     assert all(len(re.search(r"pwl\((.*)\)", line).group(1).split()) == 10 for line in clocks)
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("{store {{0 0} {mn 1 nowhere 0}}}", "has no net nowhere to store a state on"),
+    ("{follow {clkb !CLK elsewhere D}}",  "has no net elsewhere to store a state on"),
+])
+def test_stored_or_followed_net_missing_from_the_netlist_fails(cell, message):
+    result = tcl(f"char::check_nets {cell} {{{CASES / f'{CANARY}.spice'}}}", "char.tcl")
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_followed_net_of_an_unknown_pin_fails():
+    result = tcl("char::start 1 {follow {db !DATA}} {} {D 0 CLK 0} 1.8", "char.tcl")
+    assert result.returncode != 0
+    assert 'function "!DATA" names DATA, which is no input' in result.stderr
+
+
+@pytest.mark.parametrize("value, index", [(0.05, 0), (0.5, 1), (0.06, None)])
+def test_lookup_point_must_lie_on_the_grid(value, index):
+    result = tcl(f"puts [char::position {{0.05 0.5}} {value}]", "char.tcl")
+    if index is None:
+        assert result.returncode != 0
+        assert "0.06 is not on the grid 0.05 0.5" in result.stderr
+    else:
+        assert result.returncode == 0, result.stderr
+        assert int(result.stdout) == index
 
 
 @pytest.mark.parametrize("family", ["delay", "constraint"])
