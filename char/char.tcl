@@ -463,8 +463,8 @@ proc char::err_delay {entry measures vdd} {
     return [expr {[char::measure $measures c_$id] * 1e9}]
 }
 
-# Cell attributes from the figures of each D edge: capture is the later
-# edge's, and t_dly the narrower window beyond it (ns).
+# Cell attributes from the figures of each D edge: capture and t_dly of a
+# rising and a falling D, and the later CLK to ERR_PRE of the two (ns).
 proc char::prediction_figures {figures} {
     foreach name {capture pre_edge clk_to_err_pre} {
         foreach dir {rise fall} {
@@ -476,10 +476,19 @@ proc char::prediction_figures {figures} {
             }
         }
     }
-    set capture [expr {max([dict get $figures capture rise], [dict get $figures capture fall])}]
-    set edge    [expr {min([dict get $figures pre_edge rise], [dict get $figures pre_edge fall])}]
-    set delay   [expr {max([dict get $figures clk_to_err_pre rise], [dict get $figures clk_to_err_pre fall])}]
-    return [dict create t_dly [expr {$edge - $capture}] capture $capture clk_to_err_pre $delay]
+    set result [dict create]
+    foreach dir {rise fall} {
+        set capture [dict get $figures capture $dir]
+        set window  [expr {[dict get $figures pre_edge $dir] - $capture}]
+        if {$window <= 0} {
+            error "pre_edge of a $dir of D is not earlier than its capture"
+        }
+        dict set result capture_$dir $capture
+        dict set result t_dly_$dir $window
+    }
+    dict set result clk_to_err_pre [expr {max([dict get $figures clk_to_err_pre rise],
+                                               [dict get $figures clk_to_err_pre fall])}]
+    return $result
 }
 
 proc char::position {values value} {

@@ -416,8 +416,8 @@ ATTRIBUTES = {"capture_rise": 52.0, "capture_fall": 71.0, "t_dly_rise": 218.0,
 SETUPS     = {"rise": 78.0, "fall": 69.0}
 FOUND      = {"rise": {"capture": 55.0, "pre_edge": 270.0},
               "fall": {"capture": 75.0, "pre_edge": 335.0}}
-SWEEP      = {"rise": {70.0: 203.0, 75.0: 197.0, 80.0: 191.0},
-              "fall": {65.0: 181.0, 70.0: 188.0, 75.0: 180.0}}
+SWEEP      = {"rise": {70.0: (255.0, 203.0), 75.0: (247.0, 197.0), 80.0: (245.0, 191.0)},
+              "fall": {65.0: (280.0, 181.0), 70.0: (265.0, 188.0), 75.0: (252.0, 180.0)}}
 
 
 def test_attributes_borne_out_by_the_sweep_pass():
@@ -459,7 +459,8 @@ def test_clk_to_err_pre_is_the_larger_edge_within_3_ps(value, passes):
 
 def test_clk_to_err_pre_takes_the_fall_edge_when_it_is_larger():
     later = {"rise": SWEEP["rise"],
-             "fall": {arrival_ps: delay + 20 for arrival_ps, delay in SWEEP["fall"].items()}}
+             "fall": {arrival_ps: (clk_q, delay + 20)
+                      for arrival_ps, (clk_q, delay) in SWEEP["fall"].items()}}
     for value, passes in ((206.6, True), (193.4, False)):
         attributes = dict(ATTRIBUTES, clk_to_err_pre=value)
         problems = arrival.attribute_disagreements(attributes, SETUPS, FOUND, later, 5)
@@ -469,7 +470,7 @@ def test_clk_to_err_pre_takes_the_fall_edge_when_it_is_larger():
 def test_a_setup_outside_the_sweep_or_without_err_pre_fails():
     with pytest.raises(arrival.TableError, match="outside the swept arrivals"):
         arrival.attribute_disagreements(ATTRIBUTES, dict(SETUPS, rise=81.0), FOUND, SWEEP, 5)
-    quiet = {"rise": {**SWEEP["rise"], 80.0: None}, "fall": SWEEP["fall"]}
+    quiet = {"rise": {**SWEEP["rise"], 80.0: (245.0, None)}, "fall": SWEEP["fall"]}
     with pytest.raises(arrival.TableError, match="ERR_PRE did not rise"):
         arrival.attribute_disagreements(ATTRIBUTES, SETUPS, FOUND, quiet, 5)
 
@@ -479,12 +480,66 @@ def test_a_setup_outside_the_sweep_or_without_err_pre_fails():
     ("edge arrival_ps clk_q_ps clk_to_err_pre_ps\nrise 10 200\n", "unparsed line"),
     ("edge arrival_ps clk_q_ps clk_to_err_pre_ps\nup 10 200 150\n", "unparsed line"),
     ("edge arrival_ps clk_q_ps clk_to_err_pre_ps\nrise 10 200 x\n", "unparsed line"),
+    ("edge arrival_ps clk_q_ps clk_to_err_pre_ps\nrise 10 2e 150\n", "unparsed line"),
 ])
 def test_garbled_delays_fail(tmp_path, text, message):
     path = tmp_path / "canary_dff_1.delays"
     path.write_text(text)
     with pytest.raises(arrival.TableError, match=message):
         arrival.read_delays(path)
+
+
+def test_delays_are_read_by_column(tmp_path):
+    path = tmp_path / "canary_dff_1.delays"
+    path.write_text("edge arrival_ps clk_q_ps clk_to_err_pre_ps\nrise 10 200.5 -15\nfall 10 - 150\n")
+    assert arrival.read_delays(path) == {"rise": {10.0: (200.5, -15.0)}, "fall": {10.0: (None, 150.0)}}
+
+
+# clock-to-Q of each edge by arrival (ps); a falling D is missed below 60 ps
+CLOCK = {"rise": {300.0: (200.0, None), 100.0: (205.0, None), 90.0: (210.0, None),
+                  80.0: (216.0, None), 70.0: (225.0, None), 60.0: (240.0, None),
+                  50.0: (270.0, None), 40.0: (None, None), 30.0: (None, None)},
+         "fall": {300.0: (250.0, None), 100.0: (255.0, None), 90.0: (262.0, None),
+                  80.0: (270.0, None), 70.0: (280.0, None), 60.0: (300.0, None),
+                  50.0: (None, None), 40.0: (None, None), 30.0: (None, None)}}
+
+
+def test_a_setup_where_the_cell_works_and_is_disturbed_short_of_it_passes():
+    # rise at 84 ps: 213.6 ps against 221 ps, and 243.6 ps at 58.8 ps;
+    # fall at 84 ps: 266.8 ps against 276 ps, and Q missed at 58.8 ps
+    assert arrival.setup_disagreements({"rise": 84.0, "fall": 84.0}, CLOCK) == []
+
+
+def test_a_setup_just_past_either_bound_fails():
+    # 221.4 ps at 73 ps is past 1.1 * 200 + 1 = 221 ps
+    assert arrival.setup_disagreements({"rise": 73.0, "fall": 84.0}, CLOCK) == \
+        ["rise setup 73 ps: clock-to-Q 222.3 ps against 200 ps"]
+    # 221 ps at 75 ps is still allowed
+    assert arrival.setup_disagreements({"rise": 74.5, "fall": 84.0}, CLOCK) == []
+    # 30% short of 110 ps, at 77 ps, clock-to-Q is 218.6 ps, within 10%
+    assert arrival.setup_disagreements({"rise": 110.0, "fall": 84.0}, CLOCK) == \
+        ["rise setup 110 ps: at 77 ps clock-to-Q 218.7 ps is still within 10% of 200 ps"]
+
+
+def test_a_setup_is_checked_on_each_edge_in_either_order():
+    swapped = {"rise": CLOCK["fall"], "fall": CLOCK["rise"]}
+    for clocks in (CLOCK, swapped):
+        assert arrival.setup_disagreements({"rise": 84.0, "fall": 84.0}, clocks) == []
+        late = arrival.setup_disagreements({"rise": 84.0, "fall": 65.0}, clocks)
+        assert [problem.split(":")[0] for problem in late] == ["fall setup 65 ps"]
+
+
+def test_a_setup_where_q_misses_fails():
+    assert arrival.setup_disagreements({"rise": 84.0, "fall": 55.0}, CLOCK) == \
+        ["fall setup 55 ps: clock-to-Q not reached against 250 ps"]
+
+
+def test_a_setup_without_an_early_reference_fails():
+    early = {"rise": {**CLOCK["rise"], 300.0: (None, None)}, "fall": CLOCK["fall"]}
+    with pytest.raises(arrival.TableError, match="no clock-to-Q of an early rise"):
+        arrival.setup_disagreements({"rise": 84.0, "fall": 84.0}, early)
+    with pytest.raises(arrival.TableError, match="outside the swept arrivals"):
+        arrival.setup_disagreements({"rise": 84.0, "fall": 40.0}, CLOCK)
 
 
 def test_missing_delays_fail(tmp_path):
@@ -520,3 +575,11 @@ def test_prediction_attributes_match_the_ngspice_sweep():
     found = arrival.extract(arrival.read(SPICE_TABLE))
     delays = arrival.read_delays(DELAYS)
     assert arrival.attribute_disagreements(attributes, setups, found, delays, 5) == []
+
+
+def test_setup_of_the_liberty_file_holds_in_the_ngspice_sweep():
+    # Stands in for signoff's setup check of canary_dff_1, which counts the
+    # prediction at setup as a failure.
+    assert DELAYS.is_file(), f"no ngspice sweep delays {DELAYS.relative_to(ROOT)}"
+    _, setups = liberty_prediction_ps(TYPICAL)
+    assert arrival.setup_disagreements(setups, arrival.read_delays(DELAYS)) == []

@@ -333,19 +333,27 @@ def prediction_figures(figures):
     return tcl(f"puts [char::prediction_figures {{{text}}}]", "char.tcl")
 
 
-# Every pick in either order: the later capture, the earlier pre_edge and
-# the later CLK to ERR_PRE, each on either edge.
-@pytest.mark.parametrize("capture, pre_edge, delay", list(itertools.product(
-    [(0.043, 0.106), (0.106, 0.043)],
-    [(0.258, 0.2625), (0.2625, 0.258)],
-    [(0.187, 0.166), (0.166, 0.187)])))
-def test_prediction_figures_pick_the_edges(capture, pre_edge, delay):
-    result = prediction_figures({"capture": capture, "pre_edge": pre_edge, "clk_to_err_pre": delay})
+# Each edge keeps its own capture and window, and CLK to ERR_PRE is the
+# later of the two in either order.
+@pytest.mark.parametrize("delay", [(0.187, 0.166), (0.166, 0.187)])
+def test_prediction_figures_keep_each_edge(delay):
+    result = prediction_figures({"capture": (0.043, 0.106), "pre_edge": (0.258, 0.2625),
+                                 "clk_to_err_pre": delay})
     assert result.returncode == 0, result.stderr
-    figures = dict(zip(*[iter(result.stdout.split())] * 2))
-    assert float(figures["capture"]) == pytest.approx(0.106, abs=1e-12)
-    assert float(figures["t_dly"]) == pytest.approx(0.258 - 0.106, abs=1e-12)
-    assert float(figures["clk_to_err_pre"]) == pytest.approx(0.187, abs=1e-12)
+    figures = {name: float(value) for name, value in zip(*[iter(result.stdout.split())] * 2)}
+    assert figures == pytest.approx({"capture_rise": 0.043, "capture_fall": 0.106,
+                                     "t_dly_rise": 0.258 - 0.043, "t_dly_fall": 0.2625 - 0.106,
+                                     "clk_to_err_pre": 0.187}, abs=1e-12)
+
+
+def test_prediction_window_must_be_open():
+    result = prediction_figures({"capture": (0.043, 0.106), "pre_edge": (0.258, 0.106),
+                                 "clk_to_err_pre": (0.1, 0.1)})
+    assert result.returncode != 0
+    assert "pre_edge of a fall of D is not earlier than its capture" in result.stderr
+    result = prediction_figures({"capture": (0.043, 0.106), "pre_edge": (0.258, 0.107),
+                                 "clk_to_err_pre": (0.1, 0.1)})
+    assert result.returncode == 0, result.stderr
 
 
 @pytest.mark.parametrize("figures, message", [
@@ -916,9 +924,9 @@ def test_canary_thresholds_lie_in_order(canary):
     assert int(result_text(result, "transients")) <= 20 + 2
 
     attributes = dict(zip(*[iter(result_text(result, "attributes").split())] * 2))
-    capture = max(figures["capture", "rise"], figures["capture", "fall"])
-    assert float(attributes["capture"]) == capture
-    assert float(attributes["t_dly"]) == min(figures["pre_edge", "rise"], figures["pre_edge", "fall"]) - capture
+    for dir in ("rise", "fall"):
+        assert float(attributes[f"capture_{dir}"]) == figures["capture", dir]
+        assert float(attributes[f"t_dly_{dir}"]) == figures["pre_edge", dir] - figures["capture", dir]
     assert float(attributes["clk_to_err_pre"]) == max(figures["clk_to_err_pre", "rise"], figures["clk_to_err_pre", "fall"])
 
 
@@ -1016,7 +1024,8 @@ def canary_liberty(canary):
 def test_canary_liberty_declares_and_gives_the_attributes(canary_liberty):
     library, result, _ = canary_liberty
     assert [(define.attribute_name, define.group_name, define.attribute_type) for define in library.defines] == \
-        [(text(name), "cell", "float") for name in ("t_dly", "capture", "clk_to_err_pre")]
+        [(text(name), "cell", "float") for name in
+         ("capture_rise", "capture_fall", "t_dly_rise", "t_dly_fall", "clk_to_err_pre")]
     cell = library.get_group("cell", CANARY)
     attributes = dict(zip(*[iter(result_text(result, "attributes").split())] * 2))
     for name, value in attributes.items():
@@ -1069,7 +1078,7 @@ def test_liberty_without_the_attribute_figures_fails(canary, tmp_path):
     run = subprocess.run(["tclsh", str(char / "liberty.tcl"), "tt_025C_1v80", str(results), str(CASES),
                           str(out), CANARY], capture_output=True, text=True, timeout=120)
     assert run.returncode != 0
-    assert "char_canary: no figure for attribute t_dly" in run.stderr
+    assert "char_canary: no figure for attribute capture_rise" in run.stderr
     assert not out.exists()
 
 

@@ -141,8 +141,9 @@ def disagreements(first, second, t_dly_ps, fraction=0.1):
 #------------------------------------------------------------------------------
 
 def read_delays(path):
-    """clk_to_err_pre_ps of each D edge by arrival, from the delays file of
-    the ngspice sweep ('-' where ERR_PRE did not rise)."""
+    """Delays of each D edge by arrival, from the delays file of the ngspice
+    sweep: {edge: {arrival: (clk_q_ps, clk_to_err_pre_ps)}}, with None
+    where Q or ERR_PRE did not move ('-')."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise TableError(f"no sweep delays {path}")
@@ -154,11 +155,25 @@ def read_delays(path):
         fields = line.split()
         if len(fields) != 4 or fields[0] not in EDGES or not NUMBER.match(fields[1]):
             raise TableError(f"{path}:{number}: unparsed line '{line}'")
-        value = fields[3]
-        if value != "-" and not NUMBER.match(value.lstrip("-")):
-            raise TableError(f"{path}:{number}: unparsed line '{line}'")
-        delays.setdefault(fields[0], {})[float(fields[1])] = None if value == "-" else float(value)
+        values = []
+        for value in fields[2:]:
+            if value != "-" and not NUMBER.match(value):
+                raise TableError(f"{path}:{number}: unparsed line '{line}'")
+            values.append(None if value == "-" else float(value))
+        delays.setdefault(fields[0], {})[float(fields[1])] = tuple(values)
     return delays
+
+
+def between(delays, edge, arrival, column, what):
+    """A delay interpolated between the grid arrivals around arrival."""
+    points = sorted(delays.get(edge, {}).items())
+    around = [(a, b) for a, b in zip(points, points[1:]) if a[0] <= arrival <= b[0]]
+    if not around:
+        raise TableError(f"{edge}: {what} {ps(arrival)} ps lies outside the swept arrivals")
+    (a0, v0), (a1, v1) = around[0]
+    if v0[column] is None or v1[column] is None:
+        return None
+    return v0[column] + (v1[column] - v0[column]) * (arrival - a0) / (a1 - a0)
 
 
 def attribute_disagreements(attributes, setups, found, delays, step):
@@ -177,16 +192,35 @@ def attribute_disagreements(attributes, setups, found, delays, step):
                 problems.append(f"{edge} {figure}: Liberty {ps(value)} ps, sweep {ps(grid)} ps")
     reached = []
     for edge in EDGES:
-        points = sorted((arrival, value) for arrival, value in delays.get(edge, {}).items())
-        setup = setups[edge]
-        around = [(a, b) for a, b in zip(points, points[1:]) if a[0] <= setup <= b[0]]
-        if not around:
-            raise TableError(f"{edge}: setup {ps(setup)} ps lies outside the swept arrivals")
-        (a0, v0), (a1, v1) = around[0]
-        if v0 is None or v1 is None:
-            raise TableError(f"{edge}: ERR_PRE did not rise for a D {ps(setup)} ps before the edge")
-        reached.append(v0 + (v1 - v0) * (setup - a0) / (a1 - a0))
+        value = between(delays, edge, setups[edge], 1, "setup")
+        if value is None:
+            raise TableError(f"{edge}: ERR_PRE did not rise for a D {ps(setups[edge])} ps before the edge")
+        reached.append(value)
     if abs(max(reached) - attributes["clk_to_err_pre"]) > 3:
         problems.append(f"clk_to_err_pre: Liberty {ps(attributes['clk_to_err_pre'])} ps, "
                         f"sweep {ps(max(reached))} ps")
+    return problems
+
+
+def setup_disagreements(setups, delays, growth=0.1, short=0.3):
+    """Setups (ps) at which the swept cell does not work, or 30% short of
+    which it is still undisturbed: clock-to-Q may grow by at most growth over
+    that of the earliest arrival at the setup, and must grow by more, or Q
+    miss the edge, at (1 - short) of it. ERR_PRE is not read, because a D at
+    setup lies inside the prediction window."""
+    problems = []
+    for edge in EDGES:
+        points = sorted(delays.get(edge, {}).items())
+        if not points or points[-1][1][0] is None:
+            raise TableError(f"no clock-to-Q of an early {edge} of D in the sweep")
+        reference = points[-1][1][0]
+        at = between(delays, edge, setups[edge], 0, "setup")
+        if at is None or at > (1 + growth) * reference + 1:
+            problems.append(f"{edge} setup {ps(setups[edge])} ps: clock-to-Q "
+                            f"{'not reached' if at is None else ps(at) + ' ps'} against {ps(reference)} ps")
+        early = (1 - short) * setups[edge]
+        near = between(delays, edge, early, 0, "setup 30% short")
+        if near is not None and near <= (1 + growth) * reference:
+            problems.append(f"{edge} setup {ps(setups[edge])} ps: at {ps(early)} ps clock-to-Q "
+                            f"{ps(near)} ps is still within {ps(100 * growth)}% of {ps(reference)} ps")
     return problems

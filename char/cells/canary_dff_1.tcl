@@ -3,7 +3,8 @@
 #------------------------------------------------------------------------------
 
 # Stored states are keyed by the master and the slave level. The shadow
-# latch always starts equal to the master, so ERR_PRE starts low. Nets that
+# latch always starts agreeing with the master (it holds the inverse of D),
+# so ERR_PRE starts low. Nets that
 # follow CLK or D get their level as a starting guess. D toggles
 # for its energy while CLK is low, where master, shadow and comparator
 # follow it and ERR_PRE pulses for about t_dly.
@@ -16,14 +17,14 @@ dict set ::char::cells canary_dff_1 {
     function  {ERR_PRE 0 Q IQ}
     loads     {ERR_PRE 0.005}
     store {
-        {0 0} {mn 1 mq 0 hn 0 hq 1 sn 0 sq 1 xn 1}
-        {0 1} {mn 1 mq 0 hn 0 hq 1 sn 1 sq 0 xn 1}
-        {1 0} {mn 0 mq 1 hn 1 hq 0 sn 0 sq 1 xn 1}
-        {1 1} {mn 0 mq 1 hn 1 hq 0 sn 1 sq 0 xn 1}
+        {0 0} {mn 1 mq 0 hn 1 hq 0 sn 0 sq 1 xn 1}
+        {0 1} {mn 1 mq 0 hn 1 hq 0 sn 1 sq 0 xn 1}
+        {1 0} {mn 0 mq 1 hn 0 hq 1 sn 0 sq 1 xn 1}
+        {1 1} {mn 0 mq 1 hn 0 hq 1 sn 1 sq 0 xn 1}
     }
     follow {
         clkb "!CLK" clkbb "CLK" db "!D"
-        d1 "!D" d2 "D" d3 "!D" d4 "D" d5 "!D" d6 "D" d7 "!D" dd "D"
+        d1 "!D" d2 "D" dd "!D"
     }
 
     arcs {
@@ -53,5 +54,5 @@ dict set ::char::cells canary_dff_1 {
     }
 
     prediction {pin D related CLK out Q flag ERR_PRE}
-    attributes {t_dly capture clk_to_err_pre}
+    attributes {capture_rise capture_fall t_dly_rise t_dly_fall clk_to_err_pre}
 }

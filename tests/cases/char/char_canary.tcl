@@ -41,5 +41,5 @@ dict set ::char::cells char_canary {
     }
 
     prediction {pin D related CLK out Q flag ERR_PRE}
-    attributes {t_dly capture clk_to_err_pre}
+    attributes {capture_rise capture_fall t_dly_rise t_dly_fall clk_to_err_pre}
 }
