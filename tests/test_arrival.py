@@ -496,29 +496,31 @@ def test_delays_are_read_by_column(tmp_path):
 
 
 # clock-to-Q of each edge by arrival (ps); a falling D is missed below 60 ps
-CLOCK = {"rise": {300.0: (200.0, None), 100.0: (205.0, None), 90.0: (210.0, None),
+CLOCK = {"rise": {300.0: (200.0, None), 150.0: (202.0, None), 100.0: (205.0, None), 90.0: (210.0, None),
                   80.0: (216.0, None), 70.0: (225.0, None), 60.0: (240.0, None),
                   50.0: (270.0, None), 40.0: (None, None), 30.0: (None, None)},
-         "fall": {300.0: (250.0, None), 100.0: (255.0, None), 90.0: (262.0, None),
+         "fall": {300.0: (250.0, None), 150.0: (252.0, None), 100.0: (255.0, None), 90.0: (262.0, None),
                   80.0: (270.0, None), 70.0: (280.0, None), 60.0: (300.0, None),
                   50.0: (None, None), 40.0: (None, None), 30.0: (None, None)}}
 
 
 def test_a_setup_where_the_cell_works_and_is_disturbed_short_of_it_passes():
-    # rise at 84 ps: 213.6 ps against 221 ps, and 243.6 ps at 58.8 ps;
-    # fall at 84 ps: 266.8 ps against 276 ps, and Q missed at 58.8 ps
+    # at 84 ps, the 90 ps point: rise 210 ps against 220 ps, fall 262 against
+    # 275; 30% short, at the 50 ps point: rise 270 ps, fall missed
     assert arrival.setup_disagreements({"rise": 84.0, "fall": 84.0}, CLOCK) == []
 
 
 def test_a_setup_just_past_either_bound_fails():
-    # 221.4 ps at 73 ps is past 1.1 * 200 + 1 = 221 ps
-    assert arrival.setup_disagreements({"rise": 73.0, "fall": 84.0}, CLOCK) == \
-        ["rise setup 73 ps: clock-to-Q 222.3 ps against 200 ps"]
-    # 221 ps at 75 ps is still allowed
-    assert arrival.setup_disagreements({"rise": 74.5, "fall": 84.0}, CLOCK) == []
-    # 30% short of 110 ps, at 77 ps, clock-to-Q is 218.6 ps, within 10%
-    assert arrival.setup_disagreements({"rise": 110.0, "fall": 84.0}, CLOCK) == \
-        ["rise setup 110 ps: at 77 ps clock-to-Q 218.7 ps is still within 10% of 200 ps"]
+    # the 70 ps point, 225 ps, is past 1.1 * 200 = 220 ps
+    assert arrival.setup_disagreements({"rise": 70.0, "fall": 84.0}, CLOCK) == \
+        ["rise setup 70 ps: clock-to-Q at 70 ps 225 ps against 200 ps"]
+    # the 80 ps point, 216 ps, is within
+    assert arrival.setup_disagreements({"rise": 71.0, "fall": 84.0}, CLOCK) == []
+    # 30% short of 120 ps, the 80 ps point, 216 ps, is still within 10%
+    assert arrival.setup_disagreements({"rise": 120.0, "fall": 84.0}, CLOCK) == \
+        ["rise setup 120 ps: at 80 ps clock-to-Q 216 ps is still within 10% of 200 ps"]
+    # 30% short of 100 ps, the 70 ps point, 225 ps, is disturbed
+    assert arrival.setup_disagreements({"rise": 100.0, "fall": 84.0}, CLOCK) == []
 
 
 def test_a_setup_is_checked_on_each_edge_in_either_order():
@@ -530,8 +532,8 @@ def test_a_setup_is_checked_on_each_edge_in_either_order():
 
 
 def test_a_setup_where_q_misses_fails():
-    assert arrival.setup_disagreements({"rise": 84.0, "fall": 55.0}, CLOCK) == \
-        ["fall setup 55 ps: clock-to-Q not reached against 250 ps"]
+    assert arrival.setup_disagreements({"rise": 84.0, "fall": 45.0}, CLOCK) == \
+        ["fall setup 45 ps: clock-to-Q at 50 ps not reached against 250 ps"]
 
 
 def test_a_setup_without_an_early_reference_fails():
@@ -539,7 +541,9 @@ def test_a_setup_without_an_early_reference_fails():
     with pytest.raises(arrival.TableError, match="no clock-to-Q of an early rise"):
         arrival.setup_disagreements({"rise": 84.0, "fall": 84.0}, early)
     with pytest.raises(arrival.TableError, match="outside the swept arrivals"):
-        arrival.setup_disagreements({"rise": 84.0, "fall": 40.0}, CLOCK)
+        arrival.setup_disagreements({"rise": 84.0, "fall": 20.0}, CLOCK)
+    with pytest.raises(arrival.TableError, match="outside the swept arrivals"):
+        arrival.setup_disagreements({"rise": 84.0, "fall": 301.0}, CLOCK)
 
 
 def test_missing_delays_fail(tmp_path):

@@ -204,23 +204,37 @@ def attribute_disagreements(attributes, setups, found, delays, step):
 
 def setup_disagreements(setups, delays, growth=0.1, short=0.3):
     """Setups (ps) at which the swept cell does not work, or 30% short of
-    which it is still undisturbed: clock-to-Q may grow by at most growth over
-    that of the earliest arrival at the setup, and must grow by more, or Q
-    miss the edge, at (1 - short) of it. ERR_PRE is not read, because a D at
-    setup lies inside the prediction window."""
+    which it is still undisturbed. Clock-to-Q may grow by at most growth over
+    that of the earliest arrival at the grid arrival nearest the setup on
+    the early side, and must grow by more, or Q miss the edge, at the grid
+    arrival nearest 30% short of it on the late side. The grid therefore
+    bounds each test to one step, and no delay is interpolated, since
+    clock-to-Q grows faster than linearly towards the edge. ERR_PRE is not
+    read, because a D at setup lies inside the prediction window."""
     problems = []
     for edge in EDGES:
         points = sorted(delays.get(edge, {}).items())
         if not points or points[-1][1][0] is None:
             raise TableError(f"no clock-to-Q of an early {edge} of D in the sweep")
         reference = points[-1][1][0]
-        at = between(delays, edge, setups[edge], 0, "setup")
-        if at is None or at > (1 + growth) * reference + 1:
-            problems.append(f"{edge} setup {ps(setups[edge])} ps: clock-to-Q "
-                            f"{'not reached' if at is None else ps(at) + ' ps'} against {ps(reference)} ps")
-        early = (1 - short) * setups[edge]
-        near = between(delays, edge, early, 0, "setup 30% short")
-        if near is not None and near <= (1 + growth) * reference:
-            problems.append(f"{edge} setup {ps(setups[edge])} ps: at {ps(early)} ps clock-to-Q "
-                            f"{ps(near)} ps is still within {ps(100 * growth)}% of {ps(reference)} ps")
+        limit = (1 + growth) * reference
+
+        setup = setups[edge]
+        early = [(arrival, values[0]) for arrival, values in points if arrival >= setup]
+        if not early or early[0][0] == points[-1][0]:
+            raise TableError(f"{edge}: setup {ps(setup)} ps lies outside the swept arrivals")
+        arrival, delay = early[0]
+        if delay is None or delay > limit:
+            reached = "not reached" if delay is None else f"{ps(delay)} ps"
+            problems.append(f"{edge} setup {ps(setup)} ps: clock-to-Q at {ps(arrival)} ps "
+                            f"{reached} against {ps(reference)} ps")
+
+        shorter = (1 - short) * setup
+        late = [(arrival, values[0]) for arrival, values in points if arrival <= shorter]
+        if not late:
+            raise TableError(f"{edge}: setup 30% short {ps(shorter)} ps lies outside the swept arrivals")
+        arrival, delay = late[-1]
+        if delay is not None and delay <= limit:
+            problems.append(f"{edge} setup {ps(setup)} ps: at {ps(arrival)} ps clock-to-Q "
+                            f"{ps(delay)} ps is still within {ps(100 * growth)}% of {ps(reference)} ps")
     return problems
