@@ -51,10 +51,17 @@ After a change to lib/, the datasheets are written again from the committed
 Liberty files with `make datasheets`, which needs lib/ to be committed
 first because each datasheet names the commit of its figures.
 
-The Icarus side of the D-arrival sweep of finding R5 of the design review
-runs a generated canary model against one rising edge of CLK, for a rising
-and a falling D at each arrival, and writes a sweep table and the
-thresholds pre_edge and capture of each D edge:
+The D-arrival sweep runs the extracted canary in ngspice against one rising
+edge of CLK, for a rising and a falling D at each arrival from 400 ps before
+the edge to 50 ps after it in 5 ps steps, and writes whether Q took the new
+value and whether ERR_PRE is high at the falling edge of CLK, with CLK to Q
+and CLK to ERR_PRE, under build/arrival/tt_025C_1v80:
+
+    make arrival
+
+The Icarus side runs a generated canary model against the same edge, and
+writes a sweep table and the thresholds pre_edge and capture of each D
+edge:
 
     python3 benches/arrival/icarus.py build/verilog/canary_dff_1.v canary_dff_1 \
         build/arrival/tt_025C_1v80/canary_dff_1.icarus.table --points=-200:800:5
@@ -64,7 +71,11 @@ another sweep table, such as the one of the ngspice bench. The R5 test
 compares the thresholds of each D edge in the Icarus sweep with those of the
 ngspice sweep in build/arrival/tt_025C_1v80/canary_dff_1.table, and fails
 where they differ by more than 10% of that edge's t_dly (`t_dly_rise` or
-`t_dly_fall` of the Liberty file).
+`t_dly_fall` of the Liberty file). Two more tests read the ngspice sweep. The
+first holds the five prediction attributes of the Liberty file to the sweep's
+thresholds and CLK to ERR_PRE, within one grid step. The second holds the
+Liberty setup of each D edge to the sweep's clock-to-Q: at most 10% growth
+at the setup and more, or no capture, 30% short of it.
 
 ## 3 Sign-off
 
@@ -138,10 +149,11 @@ arrival at which Q holds the new value at the falling edge of CLK, and
 pre_edge the arrival below which ERR_PRE is high there. Both are levels
 that flip within a picosecond, so their searches halve the bracket. CLK to
 ERR_PRE is taken with D at the setup of its edge, in the transient after
-that setup is found. The Liberty file gives the later edge's capture, the
-earlier edge's pre_edge less that capture (t_dly) and the later edge's CLK
-to ERR_PRE as user-defined cell attributes, and the result file keeps the
-figures of each edge for the datasheet.
+that setup is found. The Liberty file gives the capture of each D edge
+(`capture_rise`, `capture_fall`), its pre_edge less its capture (`t_dly_rise`,
+`t_dly_fall`) and the later edge's CLK to ERR_PRE (`clk_to_err_pre`) as
+user-defined cell attributes, and the result file keeps the figures of each
+edge for the datasheet.
 
 Until a flip-flop's layout exists, `make char-schematic` characterises it
 from its CDL into build/schematic/.
