@@ -5,7 +5,7 @@
 namespace import cell::*
 namespace import gate::*
 
-begin canary_dff_1 50
+begin canary_dff_1 52
 
 # device rows and channel tracks
 set n_w     0.42
@@ -76,11 +76,94 @@ li_wire $clkbb_x $n_pad $clkbb_x $t1 $clkbb_jog $t1 $clkbb_jog $t3 \
 set q_inv [inverter 3.23]
 
 #------------------------------------------------------------------------------
+# Latches
+#------------------------------------------------------------------------------
+
+# Offset latch: the two clock columns at x and x + 0.44 carry one clock on
+# both rows each, and the two feedback devices on the storage output sit
+# apart on their own diffusion, joined by li1 at contact level.  Returns the
+# x of the input contacts, the clock landings and the output strap.
+proc latch {x} {
+    set u 1.47
+    foreach c [list $x [expr {$x + 0.44}]] {
+        pair_fet $c
+        column $c
+    }
+
+    # feedback PMOS on the storage output, left
+    set fp [expr {$x - 1.00}]
+    fet pfet $fp $::p_w 0.15 1 $::cover
+    cell::poly_wire $fp $::t2 $fp 1.72
+    polycon $fp $::t2
+    gate::to_vdd [expr {$x - 1.22}]
+    li_wire [expr {$x - 0.78}] $::p_pad [expr {$x - 0.22}] $::p_pad
+
+    # feedback NMOS and output inverter, right
+    set fn [expr {$x + 1.44}]
+    set inv [expr {$x + 1.88}]
+    fet nfet $fn $::n_w 0.15 1 $::cover
+    cell::poly_wire $fn 0.78 $fn $::t1
+    polycon $fn $::t1
+    pair_fet $inv
+    column $inv
+    set supply [expr {$x + 1.66}]
+    gate::to_gnd $supply
+    gate::to_vdd $supply
+    li_wire [expr {$x + 0.66}] $::n_pad [expr {$x + 1.22}] $::n_pad
+
+    # clock landings, jogged off the middle strap
+    set clock_a [expr {$x - 0.20}]
+    set clock_b [expr {$x + 0.64}]
+    cell::poly_wire $x $u $clock_a $u
+    polycon $clock_a $u
+    cell::poly_wire [expr {$x + 0.44}] $::t1 $clock_b $::t1
+    polycon $clock_b $::t1
+
+    # storage node to the inverter, output back to the feedback NMOS
+    set mid [expr {$x + 0.22}]
+    set inv_pad [expr {$x + 1.68}]
+    set out [expr {$x + 2.10}]
+    through $mid
+    cell::poly_wire $inv $u $inv_pad $u
+    polycon $inv_pad $u
+    li_wire $mid $::t2 $inv_pad $::t2
+    cell::rect li [expr {$inv_pad - 0.165}] $::t2 [expr {$inv_pad + 0.085}] $u
+    through $out
+    li_wire $out $::t1 $fn $::t1
+
+    # input contacts into the channel
+    set in_n [expr {$x - 0.22}]
+    set in_p [expr {$x + 0.66}]
+    li_wire $in_n $::n_pad $in_n $::t1
+    li_wire $in_p $::p_pad $in_p $::t3
+    return [dict create in_n $in_n in_p $in_p clock_a $clock_a \
+        clock_b $clock_b mid $mid out $out feedback $fp]
+}
+
+set slave  [latch 5.23]
+set master [latch 9.11]
+set shadow [latch 16.31]
+
+#------------------------------------------------------------------------------
+# Comparator
+#------------------------------------------------------------------------------
+
+set cmp 11.99
+foreach k {0 1 2 3} {
+    set x [expr {$cmp + 0.44 * $k}]
+    pair_fet $x
+    column $x
+}
+set err 14.31
+pair_fet $err
+column $err
+
+#------------------------------------------------------------------------------
 # Data input and delay element
 #------------------------------------------------------------------------------
 
 # data input inverter; its landing also serves the first delay stage
-set di      22.05
+set di      22.97
 set di_gnd  [expr {$di - 0.22}]
 set db_x    [expr {$di + 0.22}]
 set d_pad   [expr {$di - 0.2}]
