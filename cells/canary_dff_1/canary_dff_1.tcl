@@ -159,6 +159,39 @@ pair_fet $err
 column $err
 
 #------------------------------------------------------------------------------
+# Clock straps
+#------------------------------------------------------------------------------
+
+# clkb runs on met1 over the PMOS contacts and clkbb under the NMOS
+# contacts, which leaves the middle of the channel to data straps.  Each
+# clock landing is reached by a short vertical stub.
+set clkb_y  2.22
+set clkbb_y 0.50
+via_li_m1 $clkb_x  $clkb_y
+via_li_m1 $clkbb_x $clkbb_y
+
+proc stub {x from to} {
+    via_li_m1 $x $to
+    m1_wire $x $from $x $to
+}
+
+# The slave takes the clocks the other way round from the master and
+# shadow, so its stubs cross the channel.
+foreach {latch first} [list $slave clkbb $master clkb $shadow clkb] {
+    set a [dict get $latch clock_a]
+    set b [dict get $latch clock_b]
+    if {$first eq "clkb"} {
+        stub $a $clkb_y  1.47
+        stub $b $clkbb_y $t1
+    } else {
+        stub $a $clkbb_y 1.47
+        stub $b $clkb_y  $t1
+    }
+}
+m1_wire $clkb_x  $clkb_y  [dict get $shadow clock_a] $clkb_y
+m1_wire $clkbb_x $clkbb_y [dict get $shadow clock_b] $clkbb_y
+
+#------------------------------------------------------------------------------
 # Data input and delay element
 #------------------------------------------------------------------------------
 
