@@ -5,7 +5,7 @@
 namespace import cell::*
 namespace import gate::*
 
-begin canary_dff_1 52
+begin canary_dff_1 54
 
 # device rows and channel tracks
 set n_w     0.42
@@ -79,82 +79,99 @@ set q_inv [inverter 3.23]
 # Latches
 #------------------------------------------------------------------------------
 
-# Offset latch: the two clock columns at x and x + 0.44 carry one clock on
-# both rows each, and the two feedback devices on the storage output sit
-# apart on their own diffusion, joined by li1 at contact level.  Returns the
-# x of the input contacts, the clock landings and the output strap.
-proc latch {x} {
+# Offset latch: the clock columns at x and x + 0.44 carry one clock on both
+# rows each, and the feedback devices on the output sit apart on their own
+# diffusion.  The input reaches its NMOS contact through a riser left of
+# the feedback PMOS and its PMOS contact on the upper met1 strap, and the
+# output reaches the feedback PMOS on the middle strap, which leaves the
+# lower strap free across the latch.  The normal variant lands its first
+# clock high and its second low; the slave's variant the other way round.
+proc latch {x variant} {
     set u 1.47
-    foreach c [list $x [expr {$x + 0.44}]] {
-        pair_fet $c
-        column $c
-    }
-
-    # feedback PMOS on the storage output, left
+    foreach c [list $x [expr {$x + 0.44}]] { pair_fet $c; column $c }
     set fp [expr {$x - 1.00}]
     fet pfet $fp $::p_w 0.15 1 $::cover
     cell::poly_wire $fp $::t2 $fp 1.72
     polycon $fp $::t2
     gate::to_vdd [expr {$x - 1.22}]
     li_wire [expr {$x - 0.78}] $::p_pad [expr {$x - 0.22}] $::p_pad
-
-    # feedback NMOS and output inverter, right
     set fn [expr {$x + 1.44}]
     set inv [expr {$x + 1.88}]
     fet nfet $fn $::n_w 0.15 1 $::cover
-    cell::poly_wire $fn 0.78 $fn $::t1
-    polycon $fn $::t1
-    pair_fet $inv
-    column $inv
+    pair_fet $inv; column $inv
     set supply [expr {$x + 1.66}]
-    gate::to_gnd $supply
-    gate::to_vdd $supply
+    gate::to_gnd $supply; gate::to_vdd $supply
     li_wire [expr {$x + 0.66}] $::n_pad [expr {$x + 1.22}] $::n_pad
-
-    # clock landings, jogged off the middle strap
-    set clock_a [expr {$x - 0.20}]
-    set clock_b [expr {$x + 0.64}]
-    cell::poly_wire $x $u $clock_a $u
-    polycon $clock_a $u
-    cell::poly_wire [expr {$x + 0.44}] $::t1 $clock_b $::t1
-    polycon $clock_b $::t1
-
-    # storage node to the inverter, output back to the feedback NMOS
     set mid [expr {$x + 0.22}]
     set inv_pad [expr {$x + 1.68}]
     set out [expr {$x + 2.10}]
     through $mid
     cell::poly_wire $inv $u $inv_pad $u
     polycon $inv_pad $u
-    li_wire $mid $::t2 $inv_pad $::t2
     cell::rect li [expr {$inv_pad - 0.165}] $::t2 [expr {$inv_pad + 0.085}] $u
     through $out
-    li_wire $out $::t1 $fn $::t1
-
-    # input contacts into the channel
+    set clock_a [expr {$x - 0.20}]
+    set clock_b [expr {$x + 0.64}]
+    if {$variant eq "normal"} {
+        cell::poly_wire $x $u $clock_a $u
+        polycon $clock_a $u
+        li_wire $clock_a $u $clock_a $::t3
+        cell::poly_wire [expr {$x + 0.44}] $::t1 $clock_b $::t1
+        polycon $clock_b $::t1
+        li_wire $mid $::t2 $inv_pad $::t2
+        set fnx $fn
+        cell::poly_wire $fn 0.78 $fn $::t1
+        polycon $fn $::t1
+        li_wire $out $::t1 $fn $::t1
+        set hi $clock_a; set lo $clock_b
+    } else {
+        cell::poly_wire $x $::t1 $clock_a $::t1
+        polycon $clock_a $::t1
+        set ub 1.525
+        cell::poly_wire [expr {$x + 0.44}] $ub $clock_b $ub
+        polycon $clock_b $ub
+        li_wire $clock_b $ub $clock_b $::t3
+        set jog [expr {$x + 1.04}]
+        li_wire $mid $::t1 $jog $::t1 $jog $::t2 $inv_pad $::t2
+        set fnx [expr {$fn + 0.02}]
+        cell::poly_wire $fn 0.78 $fn $::t1 $fnx $::t1
+        polycon $fnx $::t1
+        li_wire $out $::t1 $fnx $::t1
+        set hi $clock_b; set lo $clock_a
+    }
+    # clock vias
+    via_li_m1 $hi $::t3
+    via_li_m1 $lo $::t1
+    # input: riser left of the feedback PMOS, T strap to in_p, NMOS level to in_n
+    set riser [expr {$x - 1.56}]
     set in_n [expr {$x - 0.22}]
     set in_p [expr {$x + 0.66}]
-    li_wire $in_n $::n_pad $in_n $::t1
-    li_wire $in_p $::p_pad $in_p $::t3
-    return [dict create in_n $in_n in_p $in_p clock_a $clock_a \
-        clock_b $clock_b mid $mid out $out feedback $fp]
+    li_wire $riser 2.22 $riser $::n_pad $in_n $::n_pad
+    via_li_m1 $riser 2.22
+    via_li_m1 $in_p 2.22
+    m1_wire $riser 2.22 $in_p 2.22
+    # output to the feedback PMOS on the middle strap
+    via_li_m1 $fp $::t2
+    via_li_m1 $out $::t2
+    cell::rect m1 $fp [expr {$::t2 - 0.07}] $out [expr {$::t2 + 0.07}]
+    return [dict create riser $riser out $out mid $mid hi $hi lo $lo]
 }
 
-set slave  [latch 5.23]
-set master [latch 9.11]
-set shadow [latch 16.31]
+set slave  [latch 5.69 slave]
+set master [latch 9.69 normal]
+set shadow [latch 17.05 normal]
 
 #------------------------------------------------------------------------------
 # Comparator
 #------------------------------------------------------------------------------
 
-set cmp 11.99
+set cmp 12.57
 foreach k {0 1 2 3} {
     set x [expr {$cmp + 0.44 * $k}]
     pair_fet $x
     column $x
 }
-set err 14.31
+set err 14.89
 pair_fet $err
 column $err
 
@@ -162,41 +179,23 @@ column $err
 # Clock straps
 #------------------------------------------------------------------------------
 
-# clkb runs on met1 over the PMOS contacts and clkbb under the NMOS
-# contacts, which leaves the middle of the channel to data straps.  Each
-# clock landing is reached by a short vertical stub.
-set clkb_y  2.22
-set clkbb_y 0.50
+# Both clock phases run on met1 inside the channel, clkb over the upper
+# landing track and clkbb over the lower one, so every latch clock landing
+# takes its via straight onto a strap.
+set clkb_y  $t3
+set clkbb_y $t1
 via_li_m1 $clkb_x  $clkb_y
 via_li_m1 $clkbb_x $clkbb_y
-
-proc stub {x from to} {
-    via_li_m1 $x $to
-    m1_wire $x $from $x $to
-}
-
-# The slave takes the clocks the other way round from the master and
-# shadow, so its stubs cross the channel.
-foreach {latch first} [list $slave clkbb $master clkb $shadow clkb] {
-    set a [dict get $latch clock_a]
-    set b [dict get $latch clock_b]
-    if {$first eq "clkb"} {
-        stub $a $clkb_y  1.47
-        stub $b $clkbb_y $t1
-    } else {
-        stub $a $clkbb_y 1.47
-        stub $b $clkb_y  $t1
-    }
-}
-m1_wire $clkb_x  $clkb_y  [dict get $shadow clock_a] $clkb_y
-m1_wire $clkbb_x $clkbb_y [dict get $shadow clock_b] $clkbb_y
+set clock_end [expr {[dict get $shadow out] - 0.30}]
+rect m1 $clkb_x  [expr {$clkb_y - 0.07}]  $clock_end [expr {$clkb_y + 0.07}]
+rect m1 $clkbb_x [expr {$clkbb_y - 0.07}] $clock_end [expr {$clkbb_y + 0.07}]
 
 #------------------------------------------------------------------------------
 # Data input and delay element
 #------------------------------------------------------------------------------
 
 # data input inverter; its landing also serves the first delay stage
-set di      22.97
+set di      23.71
 set di_gnd  [expr {$di - 0.22}]
 set db_x    [expr {$di + 0.22}]
 set d_pad   [expr {$di - 0.2}]
