@@ -3,7 +3,7 @@
 #------------------------------------------------------------------------------
 
 PDK     ?= sky130A
-CELLS   := errcol4_1 errhold_lat_1
+CELLS   := errcol4_1 errhold_lat_1 canary_dff_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 NPROC   := $(shell nproc)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc

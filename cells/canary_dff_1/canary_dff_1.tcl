@@ -5,7 +5,7 @@
 namespace import cell::*
 namespace import gate::*
 
-begin canary_dff_1 54
+begin canary_dff_1 55
 
 # device rows and channel tracks
 set n_w     0.42
@@ -16,6 +16,13 @@ set p_pad   2.15
 set t1      0.93
 set t2      1.27
 set t3      1.61
+
+# met1 tracks: the low one at the NMOS contacts, the high one at the PMOS
+# contacts, and a through track between the upper clock strap and the high
+# one, which takes no via
+set m_low   0.50
+set m_high  2.22
+set m_pass  1.895
 
 # One gate column through the channel, from the NMOS poly to the PMOS poly.
 proc column {x} {
@@ -40,11 +47,145 @@ proc bridge_pad {left right y} {
     cell::polycon [expr {($left + $right) / 2.0}] $y
 }
 
+# met1 strap 0.14 wide, for runs between tracks that carry vias
+proc m1_thin {x1 y1 x2 y2} {
+    cell::rect m1 [expr {min($x1, $x2) - 0.07}] [expr {min($y1, $y2) - 0.07}] \
+                  [expr {max($x1, $x2) + 0.07}] [expr {max($y1, $y2) + 0.07}]
+}
+
+#------------------------------------------------------------------------------
+# Latch
+#------------------------------------------------------------------------------
+
+# Offset latch: the clock columns at x and x + 0.44 carry one clock on both
+# rows each, and the feedback devices on the output sit apart on their own
+# diffusion.  The input reaches its NMOS contact through a riser beyond the
+# feedback PMOS and its PMOS contact on the upper met1 strap, and the
+# output reaches the feedback PMOS on the middle strap, which leaves the
+# lower strap free across the latch.  The normal variant lands its first
+# clock high and its second low; the slave's variant the other way round.
+# A direction of -1 mirrors the latch about x.
+proc latch {x variant dir} {
+    set at [list apply {{x dir offset} {expr {$x + $dir * $offset}}} $x $dir]
+    set u 1.47
+    foreach c [list $x [{*}$at 0.44]] { pair_fet $c; column $c }
+    set fp [{*}$at -1.00]
+    fet pfet $fp $::p_w 0.15 1 $::cover
+    cell::poly_wire $fp $::t2 $fp 1.72
+    polycon $fp $::t2
+    gate::to_vdd [{*}$at -1.22]
+    li_wire [{*}$at -0.78] $::p_pad [{*}$at -0.22] $::p_pad
+    set fn  [{*}$at 1.44]
+    set inv [{*}$at 1.88]
+    fet nfet $fn $::n_w 0.15 1 $::cover
+    pair_fet $inv; column $inv
+    set supply [{*}$at 1.66]
+    gate::to_gnd $supply; gate::to_vdd $supply
+    li_wire [{*}$at 0.66] $::n_pad [{*}$at 1.22] $::n_pad
+    set mid     [{*}$at 0.22]
+    set inv_pad [{*}$at 1.68]
+    set out     [{*}$at 2.10]
+    through $mid
+    cell::poly_wire $inv $u $inv_pad $u
+    polycon $inv_pad $u
+    cell::rect li [{*}$at 1.515] $::t2 [{*}$at 1.765] $u
+    through $out
+    set clock_a [{*}$at -0.20]
+    set clock_b [{*}$at 0.64]
+    if {$variant eq "normal"} {
+        cell::poly_wire $x $u $clock_a $u
+        polycon $clock_a $u
+        li_wire $clock_a $u $clock_a $::t3
+        cell::poly_wire [{*}$at 0.44] $::t1 $clock_b $::t1
+        polycon $clock_b $::t1
+        li_wire $mid $::t2 $inv_pad $::t2
+        cell::poly_wire $fn 0.78 $fn $::t1
+        polycon $fn $::t1
+        li_wire $out $::t1 $fn $::t1
+        set hi $clock_a; set lo $clock_b
+    } else {
+        cell::poly_wire $x $::t1 $clock_a $::t1
+        polycon $clock_a $::t1
+        set ub 1.525
+        cell::poly_wire [{*}$at 0.44] $ub $clock_b $ub
+        polycon $clock_b $ub
+        li_wire $clock_b $ub $clock_b $::t3
+        set jog [{*}$at 1.04]
+        li_wire $mid $::t1 $jog $::t1 $jog $::t2 $inv_pad $::t2
+        set fnx [{*}$at 1.46]
+        cell::poly_wire $fn 0.78 $fn $::t1 $fnx $::t1
+        polycon $fnx $::t1
+        li_wire $out $::t1 $fnx $::t1
+        set hi $clock_b; set lo $clock_a
+    }
+
+    # clock vias
+    via_li_m1 $hi $::t3
+    via_li_m1 $lo $::t1
+
+    # input riser, strap to the PMOS input and NMOS level to the NMOS input
+    set riser [{*}$at -1.56]
+    set in_n  [{*}$at -0.22]
+    set in_p  [{*}$at 0.66]
+    li_wire $riser 2.22 $riser $::n_pad $in_n $::n_pad
+    via_li_m1 $riser 2.22
+    via_li_m1 $in_p 2.22
+    m1_wire $riser 2.22 $in_p 2.22
+
+    # output to the feedback PMOS on the middle strap
+    via_li_m1 $fp $::t2
+    via_li_m1 $out $::t2
+    m1_thin $fp $::t2 $out $::t2
+    return [dict create riser $riser out $out inv $inv fp $fp in_p $in_p \
+        hi $hi lo $lo]
+}
+
+#------------------------------------------------------------------------------
+# Error output inverter
+#------------------------------------------------------------------------------
+
+# xn arrives on the low met1 strap and rises beside the supply contact to
+# the gate landing.
+set err      0.91
+set err_out  [expr {$err - 0.22}]
+set err_sup  [expr {$err + 0.22}]
+set err_pad  [expr {$err + 0.20}]
+set xn_drop  [expr {$err + 0.60}]
+pair_fet $err
+column $err
+through $err_out
+gate::to_gnd $err_sup
+gate::to_vdd $err_sup
+poly_wire $err $t2 $err_pad $t2
+polycon $err_pad $t2
+li_wire $err_pad $t2 $xn_drop $t2 $xn_drop $m_low
+via_li_m1 $xn_drop $m_low
+
+#------------------------------------------------------------------------------
+# Output inverter
+#------------------------------------------------------------------------------
+
+# Landing on the right, where sq arrives on the middle met1 strap, and the
+# output on the left.
+set q_inv   2.29
+set q_out   [expr {$q_inv - 0.22}]
+set q_sup   [expr {$q_inv + 0.22}]
+set q_pad   [expr {$q_inv + 0.20}]
+fet nfet $q_inv 0.52 0.15 1 80
+fet pfet $q_inv 0.84 0.15 1 25
+poly_wire $q_inv 0.8 $q_inv 1.6
+poly_wire $q_inv $t2 $q_pad $t2
+polycon $q_pad $t2
+li_wire $q_out 0.50 $q_out 2.21
+gate::to_gnd $q_sup
+gate::to_vdd $q_sup
+via_li_m1 $q_pad $t2
+
 #------------------------------------------------------------------------------
 # Clock buffer
 #------------------------------------------------------------------------------
 
-set ck1     1.33
+set ck1     3.63
 set ck2     [expr {$ck1 + 0.44}]
 set clkb_x  [expr {$ck1 - 0.22}]
 set ck_gnd  [expr {$ck1 + 0.22}]
@@ -56,10 +197,12 @@ column $ck2
 gate::to_gnd $ck_gnd
 gate::to_vdd $ck_gnd
 
-# CLK lands left of the clkb strap, its poly running under it
+# CLK lands left of the clkb strap, its poly running under it, and rises
+# to its pin above the middle strap.
 set clk_pad [expr {$ck1 - 0.64}]
 poly_wire $clk_pad $t2 $ck1 $t2
 polycon $clk_pad $t2
+li_wire $clk_pad $t2 $clk_pad 2.21
 
 # clkb to the second stage; clkbb steps round that landing
 through $clkb_x
@@ -70,132 +213,95 @@ li_wire $clkbb_x $n_pad $clkbb_x $t1 $clkbb_jog $t1 $clkbb_jog $t3 \
     $clkbb_x $t3 $clkbb_x $p_pad
 
 #------------------------------------------------------------------------------
-# Output inverter
-#------------------------------------------------------------------------------
-
-set q_inv [inverter 3.23]
-
-#------------------------------------------------------------------------------
 # Latches
 #------------------------------------------------------------------------------
 
-# Offset latch: the clock columns at x and x + 0.44 carry one clock on both
-# rows each, and the feedback devices on the output sit apart on their own
-# diffusion.  The input reaches its NMOS contact through a riser left of
-# the feedback PMOS and its PMOS contact on the upper met1 strap, and the
-# output reaches the feedback PMOS on the middle strap, which leaves the
-# lower strap free across the latch.  The normal variant lands its first
-# clock high and its second low; the slave's variant the other way round.
-proc latch {x variant} {
-    set u 1.47
-    foreach c [list $x [expr {$x + 0.44}]] { pair_fet $c; column $c }
-    set fp [expr {$x - 1.00}]
-    fet pfet $fp $::p_w 0.15 1 $::cover
-    cell::poly_wire $fp $::t2 $fp 1.72
-    polycon $fp $::t2
-    gate::to_vdd [expr {$x - 1.22}]
-    li_wire [expr {$x - 0.78}] $::p_pad [expr {$x - 0.22}] $::p_pad
-    set fn [expr {$x + 1.44}]
-    set inv [expr {$x + 1.88}]
-    fet nfet $fn $::n_w 0.15 1 $::cover
-    pair_fet $inv; column $inv
-    set supply [expr {$x + 1.66}]
-    gate::to_gnd $supply; gate::to_vdd $supply
-    li_wire [expr {$x + 0.66}] $::n_pad [expr {$x + 1.22}] $::n_pad
-    set mid [expr {$x + 0.22}]
-    set inv_pad [expr {$x + 1.68}]
-    set out [expr {$x + 2.10}]
-    through $mid
-    cell::poly_wire $inv $u $inv_pad $u
-    polycon $inv_pad $u
-    cell::rect li [expr {$inv_pad - 0.165}] $::t2 [expr {$inv_pad + 0.085}] $u
-    through $out
-    set clock_a [expr {$x - 0.20}]
-    set clock_b [expr {$x + 0.64}]
-    if {$variant eq "normal"} {
-        cell::poly_wire $x $u $clock_a $u
-        polycon $clock_a $u
-        li_wire $clock_a $u $clock_a $::t3
-        cell::poly_wire [expr {$x + 0.44}] $::t1 $clock_b $::t1
-        polycon $clock_b $::t1
-        li_wire $mid $::t2 $inv_pad $::t2
-        set fnx $fn
-        cell::poly_wire $fn 0.78 $fn $::t1
-        polycon $fn $::t1
-        li_wire $out $::t1 $fn $::t1
-        set hi $clock_a; set lo $clock_b
-    } else {
-        cell::poly_wire $x $::t1 $clock_a $::t1
-        polycon $clock_a $::t1
-        set ub 1.525
-        cell::poly_wire [expr {$x + 0.44}] $ub $clock_b $ub
-        polycon $clock_b $ub
-        li_wire $clock_b $ub $clock_b $::t3
-        set jog [expr {$x + 1.04}]
-        li_wire $mid $::t1 $jog $::t1 $jog $::t2 $inv_pad $::t2
-        set fnx [expr {$fn + 0.02}]
-        cell::poly_wire $fn 0.78 $fn $::t1 $fnx $::t1
-        polycon $fnx $::t1
-        li_wire $out $::t1 $fnx $::t1
-        set hi $clock_b; set lo $clock_a
-    }
-    # clock vias
-    via_li_m1 $hi $::t3
-    via_li_m1 $lo $::t1
-    # input: riser left of the feedback PMOS, T strap to in_p, NMOS level to in_n
-    set riser [expr {$x - 1.56}]
-    set in_n [expr {$x - 0.22}]
-    set in_p [expr {$x + 0.66}]
-    li_wire $riser 2.22 $riser $::n_pad $in_n $::n_pad
-    via_li_m1 $riser 2.22
-    via_li_m1 $in_p 2.22
-    m1_wire $riser 2.22 $in_p 2.22
-    # output to the feedback PMOS on the middle strap
-    via_li_m1 $fp $::t2
-    via_li_m1 $out $::t2
-    cell::rect m1 $fp [expr {$::t2 - 0.07}] $out [expr {$::t2 + 0.07}]
-    return [dict create riser $riser out $out mid $mid hi $hi lo $lo]
-}
+set slave  [latch 7.08 slave -1]
+set master [latch 10.63 normal 1]
+set shadow [latch 19.02 normal -1]
 
-set slave  [latch 5.69 slave]
-set master [latch 9.69 normal]
-set shadow [latch 17.05 normal]
+# mq from the master's middle strap to the slave's input riser
+set slave_in [dict get $slave riser]
+via_li_m1 $slave_in $t2
+
+# sq from the slave's middle strap to the output inverter
+m1_thin $q_pad $t2 [dict get $slave out] $t2
 
 #------------------------------------------------------------------------------
 # Comparator
 #------------------------------------------------------------------------------
 
-set cmp 12.57
-foreach k {0 1 2 3} {
-    set x [expr {$cmp + 0.44 * $k}]
+# Two diffusion pairs with a gap between them.  The left pair holds the mn
+# and hq devices, the right pair the mq and hn devices.  mn and hn arrive as
+# poly from the latch inverters at either side; mq and hq cross into the
+# gap on the middle met1 strap, mq landing low and hq high, and reach their
+# columns as poly that passes under the xn strap.
+set cmp_a   [expr {[dict get $master out] + 0.56}]
+set mn_col  [expr {$cmp_a + 0.22}]
+set cmp_b   [expr {$cmp_a + 0.44}]
+set hq_col  [expr {$cmp_a + 0.66}]
+set cmp_c   [expr {$cmp_a + 0.88}]
+set mq_pad  [expr {$cmp_c + 0.42}]
+set hq_pad  [expr {$mq_pad + 0.48}]
+set hq_y    1.52
+set cmp_d   [expr {$hq_pad + 0.20}]
+set mq_col  [expr {$cmp_d + 0.22}]
+set cmp_e   [expr {$cmp_d + 0.44}]
+set hn_col  [expr {$cmp_d + 0.66}]
+set cmp_f   [expr {$cmp_d + 0.88}]
+foreach x [list $mn_col $hq_col $mq_col $hn_col] {
     pair_fet $x
     column $x
 }
-set err 14.89
-pair_fet $err
-column $err
 
-#------------------------------------------------------------------------------
-# Clock straps
-#------------------------------------------------------------------------------
+# left pair: [VGND] mn [xb] hq [xn] below, [xn] mn [xp] hq [xn] above
+gate::to_gnd $cmp_a
+li_wire $cmp_a $p_pad $cmp_a $t3 $cmp_c $t3
+through $cmp_c
+via_li_m1 $cmp_c $m_low
+via_li_m1 $cmp_b $m_high
 
-# Both clock phases run on met1 inside the channel, clkb over the upper
-# landing track and clkbb over the lower one, so every latch clock landing
-# takes its via straight onto a strap.
-set clkb_y  $t3
-set clkbb_y $t1
-via_li_m1 $clkb_x  $clkb_y
-via_li_m1 $clkbb_x $clkbb_y
-set clock_end [expr {[dict get $shadow out] - 0.30}]
-rect m1 $clkb_x  [expr {$clkb_y - 0.07}]  $clock_end [expr {$clkb_y + 0.07}]
-rect m1 $clkbb_x [expr {$clkbb_y - 0.07}] $clock_end [expr {$clkbb_y + 0.07}]
+# right pair: [VGND] mq [xa] hn [xn] below, [xp] mq [VPWR] hn [xp] above
+gate::to_gnd $cmp_d
+gate::to_vdd $cmp_e
+via_li_m1 $cmp_d $m_high
+via_li_m1 $cmp_f $m_low
+via_li_m1 $cmp_f $m_high
+
+# xp across both pairs
+m1_wire $cmp_b $m_high $cmp_f $m_high
+
+# mn from the master inverter's gate, under the master output strap
+poly_wire [dict get $master inv] $t2 $mn_col $t2
+
+# mq and hq landings in the gap
+polycon $mq_pad $t1
+li_wire $mq_pad $t1 $mq_pad $t2
+via_li_m1 $mq_pad $t2
+poly_wire $mq_pad $t1 $mq_col $t1
+polycon $hq_pad $hq_y
+li_wire $hq_pad $hq_y $hq_pad $t2
+via_li_m1 $hq_pad $t2
+poly_wire $hq_col $hq_y $hq_pad $hq_y
+
+# mq on the master's middle strap, from the slave riser to its landing
+m1_thin $slave_in $t2 $mq_pad $t2
+
+# hn from the shadow inverter's gate, under the shadow output strap
+poly_wire [dict get $shadow inv] $t2 $hn_col $t2
+
+# hq on the shadow's middle strap
+m1_thin $hq_pad $t2 [dict get $shadow out] $t2
+
+# xn on the low strap to the error inverter
+m1_thin $xn_drop $m_low $cmp_f $m_low
 
 #------------------------------------------------------------------------------
 # Data input and delay element
 #------------------------------------------------------------------------------
 
 # data input inverter; its landing also serves the first delay stage
-set di      23.71
+set di      24.78
 set di_gnd  [expr {$di - 0.22}]
 set db_x    [expr {$di + 0.22}]
 set d_pad   [expr {$di - 0.2}]
@@ -243,12 +349,50 @@ bridge_pad $b3 $a3 $t2
 li_wire $d2_x $t2 $e3_x $t2
 through $dd_x
 
+# dd joins the shadow's input riser
+rect li [expr {[dict get $shadow riser] - 0.085}] 0.26 \
+        [expr {$dd_x + 0.085}] 2.425
+
+#------------------------------------------------------------------------------
+# db across the shadow and the comparator
+#------------------------------------------------------------------------------
+
+# db leaves the input inverter on the low strap, which is free across the
+# shadow, and climbs beside the shadow output to the through track, which
+# passes under the xp vias.  It drops back to the high strap before the
+# master and joins the master's PMOS input there.
+set db_rise [expr {$cmp_f + 0.43}]
+set db_drop [expr {$cmp_b - 0.43}]
+via_li_m1 $db_x $m_low
+m1_thin $db_rise $m_low $db_x $m_low
+via_li_m1 $db_rise $m_low
+li_wire $db_rise $m_low $db_rise $m_high
+via_li_m1 $db_rise $m_high
+m1_thin $db_rise $m_high $db_rise $m_pass
+m1_thin $db_rise $m_pass $db_drop $m_pass
+m1_thin $db_drop $m_pass $db_drop 2.22
+m1_thin $db_drop 2.22 [dict get $master in_p] 2.22
+
+#------------------------------------------------------------------------------
+# Clock straps
+#------------------------------------------------------------------------------
+
+# Both clock phases run on met1 inside the channel, clkb over the upper
+# landing track and clkbb over the lower one, so every latch clock landing
+# takes its via straight onto a strap.
+via_li_m1 $clkb_x  $t3
+via_li_m1 $clkbb_x $t1
+set clock_end [expr {max([dict get $shadow hi], [dict get $shadow lo])}]
+m1_thin $clkb_x  $t3 $clock_end $t3
+m1_thin $clkbb_x $t1 $clock_end $t1
+
 #------------------------------------------------------------------------------
 # Pins
 #------------------------------------------------------------------------------
 
-pin CLK $clk_pad                1.19 input
-pin D   $d_pad                  1.19 input
-pin Q   [dict get $q_inv out]   1.19 output
+pin CLK     $clk_pad 2.21 input
+pin D       24.61    1.19 input
+pin ERR_PRE $err_out 1.19 output
+pin Q       $q_out   2.21 output
 
 finish $out_dir
