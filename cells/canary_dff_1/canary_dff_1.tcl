@@ -5,7 +5,7 @@
 namespace import cell::*
 namespace import gate::*
 
-begin canary_dff_1 55
+begin canary_dff_1 54
 
 # device rows and channel tracks
 set n_w     0.42
@@ -300,53 +300,49 @@ m1_thin $xn_drop $m_low $cmp_f $m_low
 # Data input and delay element
 #------------------------------------------------------------------------------
 
-# data input inverter; its landing also serves the first delay stage
-set di      24.78
-set di_gnd  [expr {$di - 0.22}]
-set db_x    [expr {$di + 0.22}]
-set d_pad   [expr {$di - 0.2}]
-pair_fet $di
-column $di
-gate::to_gnd $di_gnd
-gate::to_vdd $di_gnd
-through $db_x
-polycon $d_pad $t2
-
-# stages one and two around a shared supply contact
-set d1_x    [expr {$di_gnd - 0.56}]
-set b1      [expr {$d1_x - 0.22}]
-set a1      [expr {$d1_x - 0.66}]
-set dly_gnd [expr {$d1_x - 0.88}]
-set a2      [expr {$d1_x - 1.10}]
-set e2_x    [expr {$d1_x - 1.32}]
-set b2      [expr {$d1_x - 1.54}]
-set d2_x    [expr {$d1_x - 1.76}]
-foreach x [list $b1 $a1 $a2 $b2] {
+# Two islands: stages three and two around one supply contact, then stage
+# one and the data input inverter around another.  Each stage lands its two
+# gates with one pad between them.
+set db_x    24.44
+set di      [expr {$db_x - 0.22}]
+set in_gnd  [expr {$db_x - 0.44}]
+set a1      [expr {$db_x - 0.66}]
+set e1_x    [expr {$db_x - 0.88}]
+set b1      [expr {$db_x - 1.10}]
+set d1_x    [expr {$db_x - 1.32}]
+set d2_x    [expr {$d1_x - 0.56}]
+set b2      [expr {$d2_x - 0.22}]
+set e2_x    [expr {$d2_x - 0.44}]
+set a2      [expr {$d2_x - 0.66}]
+set dly_gnd [expr {$d2_x - 0.88}]
+set a3      [expr {$d2_x - 1.10}]
+set e3_x    [expr {$d2_x - 1.32}]
+set b3      [expr {$d2_x - 1.54}]
+set dd_x    [expr {$d2_x - 1.76}]
+foreach x [list $di $a1 $b1 $b2 $a2 $a3 $b3] {
     pair_fet $x
     column $x
 }
-gate::to_gnd $dly_gnd
-gate::to_vdd $dly_gnd
+foreach x [list $in_gnd $dly_gnd] {
+    gate::to_gnd $x
+    gate::to_vdd $x
+}
+
+# D on stage one and the input inverter, with its pin beside the landing
+set d_pin   23.69
+bridge_pad $b1 $a1 $t2
+rect li [expr {$e1_x - 0.165}] 1.105 [expr {$d_pin + 0.085}] 1.355
 poly_wire $a1 $t2 $di $t2
-through $d1_x
-bridge_pad $b2 $a2 $t2
-li_wire $d1_x $t3 $e2_x $t3 $e2_x $t2
-through $d2_x
+through $db_x
 
-# stage three
-set e3_gnd  [expr {$d2_x - 0.56}]
-set a3      [expr {$e3_gnd - 0.22}]
-set e3_x    [expr {$e3_gnd - 0.44}]
-set b3      [expr {$e3_gnd - 0.66}]
-set dd_x    [expr {$e3_gnd - 0.88}]
-foreach x [list $a3 $b3] {
-    pair_fet $x
-    column $x
-}
-gate::to_gnd $e3_gnd
-gate::to_vdd $e3_gnd
+# d1 along the middle track to stage two
+through $d1_x
+bridge_pad $a2 $b2 $t2
+li_wire $d1_x $t2 $e2_x $t2
+
+# d2 on both outer tracks to stage three, past the stage two landing
 bridge_pad $b3 $a3 $t2
-li_wire $d2_x $t2 $e3_x $t2
+li_wire $d2_x $n_pad $d2_x $t1 $e3_x $t1 $e3_x $t3 $d2_x $t3 $d2_x $p_pad
 through $dd_x
 
 # dd joins the shadow's input riser
@@ -391,7 +387,7 @@ m1_thin $clkbb_x $t1 $clock_end $t1
 #------------------------------------------------------------------------------
 
 pin CLK     $clk_pad 2.21 input
-pin D       24.61    1.19 input
+pin D       $d_pin   1.19 input
 pin ERR_PRE $err_out 1.19 output
 pin Q       $q_out   2.21 output
 
