@@ -5,7 +5,7 @@
 namespace import cell::*
 namespace import gate::*
 
-begin canary_dff_1 54
+begin canary_dff_1 53
 
 # device rows and channel tracks
 set n_w     0.42
@@ -146,7 +146,7 @@ proc latch {x variant dir} {
 
 # xn arrives on the low met1 strap and rises beside the supply contact to
 # the gate landing.
-set err      0.91
+set err      0.60
 set err_out  [expr {$err - 0.22}]
 set err_sup  [expr {$err + 0.22}]
 set err_pad  [expr {$err + 0.20}]
@@ -167,7 +167,7 @@ via_li_m1 $xn_drop $m_low
 
 # Landing on the right, where sq arrives on the middle met1 strap, and the
 # output on the left.
-set q_inv   2.29
+set q_inv   1.83
 set q_out   [expr {$q_inv - 0.22}]
 set q_sup   [expr {$q_inv + 0.22}]
 set q_pad   [expr {$q_inv + 0.20}]
@@ -185,7 +185,7 @@ via_li_m1 $q_pad $t2
 # Clock buffer
 #------------------------------------------------------------------------------
 
-set ck1     3.63
+set ck1     3.17
 set ck2     [expr {$ck1 + 0.44}]
 set clkb_x  [expr {$ck1 - 0.22}]
 set ck_gnd  [expr {$ck1 + 0.22}]
@@ -216,9 +216,9 @@ li_wire $clkbb_x $n_pad $clkbb_x $t1 $clkbb_jog $t1 $clkbb_jog $t3 \
 # Latches
 #------------------------------------------------------------------------------
 
-set slave  [latch 7.08 slave -1]
-set master [latch 10.63 normal 1]
-set shadow [latch 19.02 normal -1]
+set slave  [latch 6.62 slave -1]
+set master [latch 10.17 normal 1]
+set shadow [latch 18.56 normal -1]
 
 # mq from the master's middle strap to the slave's input riser
 set slave_in [dict get $slave riser]
@@ -303,7 +303,7 @@ m1_thin $xn_drop $m_low $cmp_f $m_low
 # Two islands: stages three and two around one supply contact, then stage
 # one and the data input inverter around another.  Each stage lands its two
 # gates with one pad between them.
-set db_x    24.44
+set db_x    23.98
 set di      [expr {$db_x - 0.22}]
 set in_gnd  [expr {$db_x - 0.44}]
 set a1      [expr {$db_x - 0.66}]
@@ -329,7 +329,7 @@ foreach x [list $in_gnd $dly_gnd] {
 }
 
 # D on stage one and the input inverter, with its pin beside the landing
-set d_pin   23.69
+set d_pin   23.23
 bridge_pad $b1 $a1 $t2
 rect li [expr {$e1_x - 0.165}] 1.105 [expr {$d_pin + 0.085}] 1.355
 poly_wire $a1 $t2 $di $t2
@@ -388,7 +388,7 @@ m1_thin $clkbb_x $t1 $clock_end $t1
 
 pin CLK     $clk_pad 2.21 input
 pin D       $d_pin   1.19 input
-pin ERR_PRE $err_out 1.19 output
+pin ERR_PRE 0.23     1.19 output
 pin Q       $q_out   2.21 output
 
 finish $out_dir
