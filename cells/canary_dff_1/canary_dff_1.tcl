@@ -151,6 +151,7 @@ set err_out  [expr {$err - 0.22}]
 set err_sup  [expr {$err + 0.22}]
 set err_pad  [expr {$err + 0.20}]
 set xn_drop  [expr {$err + 0.60}]
+set err_pin  0.23
 pair_fet $err
 column $err
 through $err_out
@@ -233,9 +234,9 @@ m1_thin $q_pad $t2 [dict get $slave out] $t2
 
 # Two diffusion pairs with a gap between them.  The left pair holds the mn
 # and hq devices, the right pair the mq and hn devices.  mn and hn arrive as
-# poly from the latch inverters at either side; mq and hq cross into the
-# gap on the middle met1 strap, mq landing low and hq high, and reach their
-# columns as poly that passes under the xn strap.
+# poly from the latch inverters at either side.  mq and hq reach the gap on
+# the middle met1 strap from either side, land low and high there, and go
+# on to their columns as poly; hq's passes under the left pair's xn strap.
 set cmp_a   [expr {[dict get $master out] + 0.56}]
 set mn_col  [expr {$cmp_a + 0.22}]
 set cmp_b   [expr {$cmp_a + 0.44}]
@@ -354,9 +355,9 @@ rect li [expr {[dict get $shadow riser] - 0.085}] 0.26 \
 #------------------------------------------------------------------------------
 
 # db leaves the input inverter on the low strap, which is free across the
-# shadow, and climbs beside the shadow output to the through track, which
-# passes under the xp vias.  It drops back to the high strap before the
-# master and joins the master's PMOS input there.
+# shadow, climbs beside the shadow output to the high strap and steps down
+# to the through track, which passes under the xp vias.  It steps back up
+# before the master and joins the master's PMOS input on the high strap.
 set db_rise [expr {$cmp_f + 0.43}]
 set db_drop [expr {$cmp_b - 0.43}]
 via_li_m1 $db_x $m_low
@@ -388,7 +389,7 @@ m1_thin $clkbb_x $t1 $clock_end $t1
 
 pin CLK     $clk_pad 2.21 input
 pin D       $d_pin   1.19 input
-pin ERR_PRE 0.23     1.19 output
+pin ERR_PRE $err_pin 1.19 output
 pin Q       $q_out   2.21 output
 
 finish $out_dir
