@@ -135,7 +135,7 @@ ARRIVAL := $(BUILD)/arrival/tt_025C_1v80/canary_dff_1.table
 arrival: $(ARRIVAL)
 
 $(ARRIVAL): $(BUILD)/extracted/canary_dff_1.spice benches/arrival/ngspice.tcl $(CHAR)
-	tclsh benches/arrival/ngspice.tcl canary_dff_1 tt_025C_1v80 $< $(@D) 700 -50 5
+	tclsh benches/arrival/ngspice.tcl canary_dff_1 tt_025C_1v80 $< $(@D) 700 -50 5 1000
 
 #------------------------------------------------------------------------------
 # Checks

@@ -100,8 +100,11 @@ below. Section numbers in the fix column refer to the architecture.
        from user-defined attributes of the Liberty file (Sections 6.1 and
        6.2).
      - A D-arrival sweep of each canary alone in Icarus and in ngspice,
-       with thresholds within 10% of t_dly, and the cosim rows. Not built
-       yet. Listed in signoff/pending as ``review:R5``.
+       with thresholds within 10% of t_dly, and the cosim rows. For
+       canary_dff_1 the sweep runs in CI at tt_025C_1v80 (``make arrival``
+       and the R5 test of tests/test_arrival.py). The sweep of
+       secanary_dff_1 and the cosim rows are not built yet and are listed
+       in signoff/pending as ``review:R5``.
    * - R6
      - The two canary families have the same pins and function. Without
        footprints, repair can upsize secanary_dff_1 into canary_dff_2,
@@ -181,9 +184,10 @@ below. Section numbers in the fix column refer to the architecture.
        sites, and canaries are kept off the first and last rows (Section
        1).
      - The width of each cell in the signoff run against its
-       budget, reported in the datasheets. Available now for errcol4_1 and
-       errhold_lat_1 only, against 12 and 20 sites. The canaries are not
-       drawn yet, and their part is listed in signoff/pending as
+       budget, reported in the datasheets. errcol4_1 and errhold_lat_1 are
+       within 12 and 20 sites. canary_dff_1 is 53 sites against 50, which
+       is listed in signoff/pending as ``library:width:canary_dff_1``.
+       secanary_dff_1 is not drawn yet, and its part is listed as
        ``review:R12``.
 
 3 Finding of a second review of the plan

@@ -71,16 +71,29 @@ def test_points_stop_at_four_hundred():
 
 
 def test_points_stop_at_the_deck_start():
-    assert value("arrival::points 800 790 10") == "800 790"
-    fails("arrival::points 801 790 1", "earlier than the deck's start allows")
+    assert value("arrival::points 1100 1090 10") == "1100 1090"
+    fails("arrival::points 1101 1090 1", "earlier than the deck's start allows")
+
+
+def test_a_reference_arrival_comes_first():
+    assert value("arrival::points 20 -10 10 1000") == "1000 20 10 0 -10"
+    assert value("arrival::points 20 -10 10 1100") == "1100 20 10 0 -10"
+    fails("arrival::points 20 -10 10 1101", "earlier than the deck's start allows")
+    fails("arrival::points 20 -10 10 20", "must be earlier than the grid's first")
+    fails("arrival::points 20 -10 10 x", "whole picoseconds")
+
+
+def test_a_reference_arrival_counts_towards_the_limit():
+    assert len(value("arrival::points 398 0 1 1000").split()) == 400
+    fails("arrival::points 399 0 1 1000", "more than one sweep should hold")
 
 
 def test_data_crosses_half_supply_at_the_arrival():
-    # 100 ps before the edge at 1.0 ns, 0.05 ns slew: 50% at 0.9 ns
+    # 100 ps before the edge at 1.3 ns, 0.05 ns slew: 50% at 1.2 ns
     points = [float(word) for word in value("arrival::data rise 100 1.8").split()]
     (t0, v0), (t1, v1), (t2, v2) = zip(points[0::2], points[1::2])
     assert (v0, v1, v2) == (0.0, 0.0, 1.8)
-    assert (t1 + t2) / 2 == pytest.approx(0.9)
+    assert (t1 + t2) / 2 == pytest.approx(1.2)
     assert (t2 - t1) * 0.6 == pytest.approx(0.05)
     falling = [float(word) for word in value("arrival::data fall 100 1.8").split()]
     assert falling[1::2] == [1.8, 1.8, 0.0]
@@ -98,7 +111,7 @@ def test_deck_starts_each_slave_at_the_old_level(tmp_path):
     assert ".ic v(x1.sn)=0 v(x1.sq)=1.8\n" in text
     assert ".ic v(x2.sn)=1.8 v(x2.sq)=0\n" in text
     assert text.count("canary_dff_1\n") == 2
-    assert ".meas tran q_2 find v(q_2) at=2.9800n" in text
+    assert ".meas tran q_2 find v(q_2) at=3.2800n" in text
 
 
 #------------------------------------------------------------------------------

@@ -7,7 +7,7 @@ source [file join $here .. .. char char.tcl]
 
 namespace eval arrival {
     # the swept clock edge and the input edges (ns, pF)
-    variable edge        1.0
+    variable edge        1.3
     variable slew        0.05
     variable load        0.005
     # high phase after the edge, by corner (ns)
@@ -17,14 +17,16 @@ namespace eval arrival {
 }
 
 proc arrival::usage {} {
-    puts stderr "usage: tclsh benches/arrival/ngspice.tcl CELL CORNER NETLIST OUTDIR FIRST_PS LAST_PS STEP_PS"
+    puts stderr "usage: tclsh benches/arrival/ngspice.tcl CELL CORNER NETLIST OUTDIR FIRST_PS LAST_PS STEP_PS ?REFERENCE_PS?"
     exit 2
 }
 
-# D arrivals counted back from the edge, from early to late (ps)
-proc arrival::points {first last step} {
+# D arrivals counted back from the edge, from early to late (ps). A
+# reference arrival, earlier than the grid, gives the clock-to-Q of a D
+# settled long before the edge.
+proc arrival::points {first last step {reference ""}} {
     variable edge
-    foreach value [list $first $last $step] {
+    foreach value [list $first $last $step {*}$reference] {
         if {![string is integer -strict $value]} {
             error "arrival range must be whole picoseconds, got '$value'"
         }
@@ -32,10 +34,14 @@ proc arrival::points {first last step} {
     if {$step <= 0 || $first <= $last} {
         error "arrival range must run from early to late: $first to $last by $step"
     }
-    if {$first > 1000 * $edge - 200} {
-        error "arrival $first ps is earlier than the deck's start allows"
+    if {$reference ne "" && $reference <= $first} {
+        error "reference arrival $reference ps must be earlier than the grid's first, $first ps"
     }
-    set result [list]
+    set earliest [expr {$reference ne "" ? $reference : $first}]
+    if {$earliest > 1000 * $edge - 200} {
+        error "arrival $earliest ps is earlier than the deck's start allows"
+    }
+    set result [list {*}$reference]
     for {set value $first} {$value >= $last} {incr value -$step} {
         lappend result $value
     }
@@ -116,11 +122,11 @@ proc arrival::picoseconds {results name} {
 
 # Every copy takes one arrival per transient; the D sources are altered
 # between transients, so that the models load once.
-proc arrival::run {cell cornername netlist outdir first last step} {
+proc arrival::run {cell cornername netlist outdir first last step {reference ""}} {
     variable copies
     set corner [char::corner $cornername]
     set vdd [dict get $corner vdd]
-    set arrivals [points $first $last $step]
+    set arrivals [points $first $last $step $reference]
 
     # half the copies take a rising D and half a falling one
     set half [expr {min($copies / 2, [llength $arrivals])}]
@@ -182,7 +188,7 @@ proc arrival::run {cell cornername netlist outdir first last step} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 7} {
+    if {[llength $argv] ni {7 8}} {
         arrival::usage
     }
     if {[catch {arrival::run {*}$argv} message]} {

@@ -53,7 +53,8 @@ first because each datasheet names the commit of its figures.
 
 The D-arrival sweep runs the extracted canary in ngspice against one rising
 edge of CLK, for a rising and a falling D at each arrival from 700 ps before
-the edge to 50 ps after it in 5 ps steps, and writes whether Q took the new
+the edge to 50 ps after it in 5 ps steps, and at 1 ns before it for the
+clock-to-Q of a settled D, and writes whether Q took the new
 value and whether ERR_PRE is high at the falling edge of CLK, with CLK to Q
 and CLK to ERR_PRE, under build/arrival/tt_025C_1v80:
 
