@@ -420,13 +420,9 @@ proc read_template {path} {
     # placeholders
     set text [join $lines \n]
     foreach {match key} [regexp -all -inline {@(\w*)@} $text] {
-        if {$key ni {PINS FIGURES RUN TIMING PREDICTION AREAS ERR_PRE_FORM}} {
+        if {$key ni {PINS FIGURES RUN TIMING PREDICTION AREAS}} {
             error "template [shown $path]: unknown placeholder $match"
         }
-    }
-    if {[string match *@ERR_PRE_FORM@* $text]} {
-        error "template [shown $path] still holds @ERR_PRE_FORM@; replace it with a\
-            paragraph on the form of ERR_PRE that the Liberty files use and the checks accept"
     }
     set flipflop [regexp {@(TIMING|PREDICTION|AREAS)@} $text]
     if {$flipflop} {

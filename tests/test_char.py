@@ -1170,6 +1170,10 @@ def test_max_capacitance_keeps_slews_within_the_limit(corner):
     library = committed(corner)
     checked = 0
     for cell, pin in output_pins(library):
+        # an output with no arc (the canary's ERR_PRE) has no load limit
+        if not pin.get_groups("timing"):
+            assert pin.get("max_capacitance") is None
+            continue
         limit = float(pin["max_capacitance"])
         transition = float(pin["max_transition"])
         worst = 0.0
@@ -1185,7 +1189,7 @@ def test_max_capacitance_keeps_slews_within_the_limit(corner):
         if limit < LOADS[-1]:
             assert worst == pytest.approx(transition, rel=1e-3)
         checked += 1
-    assert checked == 2
+    assert checked == 3
 
 
 SLEW_DECK = """* errcol4_1 output slew at max_capacitance
@@ -1388,7 +1392,7 @@ def test_liberty_header(corner):
 def test_liberty_cells_and_tables(corner):
     library = committed(corner)
     cells = {text(cell.args[0]): cell for cell in library.get_groups("cell")}
-    assert set(cells) == {"errcol4_1", "errhold_lat_1"}
+    assert set(cells) == {"errcol4_1", "errhold_lat_1", "canary_dff_1"}
     for name, cell in cells.items():
         assert float(cell["area"]) == pytest.approx(lef_area(name), abs=1e-4)
         assert text(cell["cell_footprint"])

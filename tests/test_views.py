@@ -1159,7 +1159,7 @@ def test_bad_datasheet_input_fails_and_writes_nothing(tmp_path, case, message):
 CANARY_SHEET = TEMPLATES / "canary_dff_1.rst"
 ASSEMBLY     = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1",
                 "sky130_fd_sc_hd__xor2_1", "sky130_fd_sc_hd__dlygate4sd3_1"]
-FORM         = "ERR_PRE is an output with a constant function and no timing group."
+FORM         = "ERR_PRE is an output with ``function : \"0\"`` and no timing group."
 
 
 def canary_repo(path, files=None):
@@ -1173,10 +1173,12 @@ def canary_repo(path, files=None):
     return path
 
 
-def canary_template(path, old="@ERR_PRE_FORM@", new=FORM):
+def canary_template(path, old=None, new=None):
     content = CANARY_SHEET.read_text()
-    assert old in content
-    path.write_text(content.replace(old, new))
+    if old is not None:
+        assert old in content
+        content = content.replace(old, new)
+    path.write_text(content)
     return path
 
 
@@ -1205,7 +1207,8 @@ def list_tables(content):
 
 
 def test_canary_sheet_timing_is_ours_beside_the_kit(canary_sheet):
-    pins, timing, prediction, areas = list_tables(canary_sheet)
+    pins, timing, prediction, areas, forms = list_tables(canary_sheet)
+    assert forms[0] == ["Form of ERR_PRE", "liberty", "logic", "arcs"]
     assert timing[0] == ["Figure", "Unit", "Corner", "canary_dff_1", "sky130_fd_sc_hd__dfxtp_1"]
 
     expected = []
@@ -1272,15 +1275,6 @@ def test_canary_sheet_in_ps_equals_the_one_in_ns(tmp_path, canary_sheet):
     assert list_tables(out.read_text()) == list_tables(canary_sheet)
 
 
-def test_canary_template_waits_for_the_err_pre_form(tmp_path):
-    repo = canary_repo(tmp_path / "repo")
-    out = tmp_path / "sheet.rst"
-    result = datasheet("canary_dff_1", CANARY_SHEET, repo / "lib", out)
-    assert result.returncode != 0
-    assert "still holds @ERR_PRE_FORM@" in result.stderr
-    assert not out.exists()
-
-
 def kit_subset(tmp_path, corners):
     root = tmp_path / "pdk"
     folder = root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
@@ -1341,7 +1335,7 @@ def test_bad_canary_sheet_input_fails_and_writes_nothing(tmp_path, case, message
 
 # A datasheet written again from the committed Liberty files must equal the
 # committed one, so that no page shows figures of an older characterisation.
-@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("cell", sorted(CELLS) + ["canary_dff_1"])
 def test_committed_datasheet_is_current(cell, tmp_path):
     out = tmp_path / f"{cell}.rst"
     result = datasheet(cell, TEMPLATES / f"{cell}.rst", ROOT / "lib", out)
