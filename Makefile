@@ -160,6 +160,7 @@ ci: kit
 	$(STEP) char     $(MAKE) char
 	$(STEP) views    $(MAKE) lib verilog
 	$(STEP) signoff  signoff run signoff/cells.toml
+	$(STEP) arrival  $(MAKE) arrival
 	$(STEP) pytest   python3 -m pytest -q tests
 	@$(STEP) total
 	@$(MAKE) --no-print-directory pending
