@@ -6,10 +6,16 @@
 *.PININFO CLK:I D:I VGND:I VNB:I VPB:I VPWR:I ERR_PRE:O Q:O
 
 * clock buffer, clkb = !CLK, clkbb = CLK
-XMN_CK1 clkb  CLK   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_CK1 clkb  CLK   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMN_CK2 clkbb clkb  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_CK2 clkbb clkb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+* Two fingers in each stage, because the phases drive six latch gates
+* each and about 16 um of met1 across the cell.
+XMN_CK1  clkb  CLK   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_CK1B clkb  CLK   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMP_CK1  clkb  CLK   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_CK1B clkb  CLK   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMN_CK2  clkbb clkb  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_CK2B clkbb clkb  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMP_CK2  clkbb clkb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_CK2B clkbb clkb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
 * data input, db = !D
 XMN_DI  db    D     VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
@@ -18,8 +24,12 @@ XMP_DI  db    D     VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * master latch, open while CLK is low, mn = !D
 XMN_MT  mn    clkb  db   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_MT  mn    clkbb db   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+* The master inverter has two fingers, because mq drives the slave pass
+* gate against its feedback at the clock edge.
 XMN_MI  mq    mn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_MIB mq    mn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_MI  mq    mn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_MIB mq    mn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMN_MF1 mfn   mq    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMN_MF2 mn    clkbb mfn  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_MF1 mfp   mq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
@@ -28,8 +38,11 @@ XMP_MF2 mn    clkb  mfp  VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * slave latch, open while CLK is high, sn = D
 XMN_ST  sn    clkbb mq   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_ST  sn    clkb  mq   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+* The slave inverter has two fingers for the Q driver and the feedback.
 XMN_SI  sq    sn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_SIB sq    sn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_SI  sq    sn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_SIB sq    sn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMN_SF1 sfn   sq    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMN_SF2 sn    clkb  sfn  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_SF1 sfp   sq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
@@ -65,15 +78,17 @@ XMN_HF2 hn    clkbb hfn  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_HF1 hfp   hq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMP_HF2 hn    clkb  hfp  VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
-* comparator, xn = !(mq & hn | mn & hq) is high while the latches agree
-XMN_X1  xa    mq    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMN_X2  xn    hn    xa   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMN_X3  xb    mn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMN_X4  xn    hq    xb   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_X1  xp    mq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP_X2  xp    hn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP_X3  xn    mn    xp   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP_X4  xn    hq    xp   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMN_E   ERR_PRE xn  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_E   ERR_PRE xn  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+* comparator, ERR_PRE = !((mn | hq) & (mq | hn)) is high while the latches
+* differ
+* An OAI22 drives ERR_PRE itself.  Its pull-down ends a prediction through
+* NMOS only, on hn for a falling D and on hq for a rising one, and no
+* comparator net runs beside the clock straps.
+XMN_X1  ERR_PRE mq  xs   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_X2  ERR_PRE hn  xs   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_X3  xs    mn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_X4  xs    hq    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMP_X1  xa    mq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_X2  ERR_PRE hn  xa   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_X3  xb    mn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_X4  ERR_PRE hq  xb   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 .ENDS

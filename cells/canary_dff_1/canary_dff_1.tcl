@@ -5,7 +5,7 @@
 namespace import cell::*
 namespace import gate::*
 
-begin canary_dff_1 53
+begin canary_dff_1 52
 
 # device rows and channel tracks
 set n_w     0.42
@@ -64,8 +64,11 @@ proc m1_thin {x1 y1 x2 y2} {
 # output reaches the feedback PMOS on the middle strap, which leaves the
 # lower strap free across the latch.  The normal variant lands its first
 # clock high and its second low; the slave's variant the other way round.
-# A direction of -1 mirrors the latch about x.
-proc latch {x variant dir} {
+# A direction of -1 mirrors the latch about x.  With two fingers the
+# inverter takes a second gate beyond the output and ends on a supply
+# contact, which a neighbour may share; the slave joins its two gates under
+# the output strap, the master through the mn poly that leaves it.
+proc latch {x variant dir {fingers 1}} {
     set at [list apply {{x dir offset} {expr {$x + $dir * $offset}}} $x $dir]
     set u 1.47
     foreach c [list $x [{*}$at 0.44]] { pair_fet $c; column $c }
@@ -90,6 +93,15 @@ proc latch {x variant dir} {
     polycon $inv_pad $u
     cell::rect li [{*}$at 1.515] $::t2 [{*}$at 1.765] $u
     through $out
+    if {$fingers == 2} {
+        set inv2 [{*}$at 2.32]
+        pair_fet $inv2; column $inv2
+        set edge [{*}$at 2.54]
+        gate::to_gnd $edge; gate::to_vdd $edge
+        if {$variant ne "normal"} {
+            cell::poly_wire $inv2 $u $inv $u
+        }
+    }
     set clock_a [{*}$at -0.20]
     set clock_b [{*}$at 0.64]
     if {$variant eq "normal"} {
@@ -141,103 +153,91 @@ proc latch {x variant dir} {
 }
 
 #------------------------------------------------------------------------------
-# Error output inverter
-#------------------------------------------------------------------------------
-
-# xn arrives on the low met1 strap and rises beside the supply contact to
-# the gate landing.
-set err      0.60
-set err_out  [expr {$err - 0.22}]
-set err_sup  [expr {$err + 0.22}]
-set err_pad  [expr {$err + 0.20}]
-set xn_drop  [expr {$err + 0.60}]
-set err_pin  0.23
-pair_fet $err
-column $err
-through $err_out
-gate::to_gnd $err_sup
-gate::to_vdd $err_sup
-poly_wire $err $t2 $err_pad $t2
-polycon $err_pad $t2
-li_wire $err_pad $t2 $xn_drop $t2 $xn_drop $m_low
-via_li_m1 $xn_drop $m_low
-
-#------------------------------------------------------------------------------
-# Output inverter
-#------------------------------------------------------------------------------
-
-# Landing on the right, where sq arrives on the middle met1 strap, and the
-# output on the left.
-set q_inv   1.83
-set q_out   [expr {$q_inv - 0.22}]
-set q_sup   [expr {$q_inv + 0.22}]
-set q_pad   [expr {$q_inv + 0.20}]
-fet nfet $q_inv 0.52 0.15 1 80
-fet pfet $q_inv 0.84 0.15 1 25
-poly_wire $q_inv 0.8 $q_inv 1.6
-poly_wire $q_inv $t2 $q_pad $t2
-polycon $q_pad $t2
-li_wire $q_out 0.50 $q_out 2.21
-gate::to_gnd $q_sup
-gate::to_vdd $q_sup
-via_li_m1 $q_pad $t2
-
-#------------------------------------------------------------------------------
 # Clock buffer
 #------------------------------------------------------------------------------
 
-set ck1     3.17
-set ck2     [expr {$ck1 + 0.44}]
-set clkb_x  [expr {$ck1 - 0.22}]
-set ck_gnd  [expr {$ck1 + 0.22}]
-set clkbb_x [expr {$ck2 + 0.22}]
-pair_fet $ck1
-pair_fet $ck2
-column $ck1
-column $ck2
-gate::to_gnd $ck_gnd
-gate::to_vdd $ck_gnd
+# [VGND] ck1b [clkb] ck1 [VGND] ck2 [clkbb] ck2b [VGND] on one island, each
+# stage's two gates bridged under its output strap.
+set ck_left  0.28
+set ck1b     [expr {$ck_left + 0.22}]
+set clkb_x   [expr {$ck_left + 0.44}]
+set ck1      [expr {$ck_left + 0.66}]
+set ck_mid   [expr {$ck_left + 0.88}]
+set ck2      [expr {$ck_left + 1.10}]
+set clkbb_x  [expr {$ck_left + 1.32}]
+set ck2b     [expr {$ck_left + 1.54}]
+set ck_right [expr {$ck_left + 1.76}]
+foreach x [list $ck1b $ck1 $ck2 $ck2b] {
+    pair_fet $x
+    column $x
+}
+foreach x [list $ck_left $ck_mid $ck_right] {
+    gate::to_gnd $x
+    gate::to_vdd $x
+}
 
-# CLK lands left of the clkb strap, its poly running under it, and rises
-# to its pin above the middle strap.
-set clk_pad [expr {$ck1 - 0.64}]
+# CLK lands on the left supply column and reaches its pin at the cell edge
+set clk_pad [expr {$ck1b - 0.20}]
+set clk_pin 0.23
 poly_wire $clk_pad $t2 $ck1 $t2
 polycon $clk_pad $t2
-li_wire $clk_pad $t2 $clk_pad 2.21
+rect li [expr {$clk_pin - 0.085}] 1.105 [expr {$clk_pad + 0.165}] 1.355
 
 # clkb to the second stage; clkbb steps round that landing
 through $clkb_x
 polycon $ck2 $t2
+poly_wire $ck2 $t2 $ck2b $t2
 li_wire $clkb_x $t2 $ck2 $t2
 set clkbb_jog [expr {$clkbb_x + 0.34}]
 li_wire $clkbb_x $n_pad $clkbb_x $t1 $clkbb_jog $t1 $clkbb_jog $t3 \
     $clkbb_x $t3 $clkbb_x $p_pad
 
 #------------------------------------------------------------------------------
+# Output inverter
+#------------------------------------------------------------------------------
+
+# Landing on the right, where sq arrives on li from the slave, and the
+# output on the left with its pin on the next met2 track.
+set q_out   [expr {$ck_right + 0.56}]
+set q_inv   [expr {$q_out + 0.22}]
+set q_sup   [expr {$q_out + 0.44}]
+set q_pad   [expr {$q_inv + 0.20}]
+set q_pin   [expr {$q_out - 0.07}]
+fet nfet $q_inv 0.52 0.15 1 80
+fet pfet $q_inv 0.84 0.15 1 25
+poly_wire $q_inv 0.8 $q_inv 1.6
+poly_wire $q_inv $t2 $q_pad $t2
+polycon $q_pad $t2
+li_wire $q_out 0.50 $q_out 2.21 $q_pin 2.21
+gate::to_gnd $q_sup
+gate::to_vdd $q_sup
+
+#------------------------------------------------------------------------------
 # Latches
 #------------------------------------------------------------------------------
 
-set slave  [latch 6.62 slave -1]
-set master [latch 10.17 normal 1]
-set shadow [latch 18.56 normal -1]
+set slave  [latch [expr {$q_sup + 0.56 + 2.54}] slave -1 2]
+set master [latch [expr {[dict get $slave riser] + 0.43 + 1.56}] normal 1 2]
+set shadow [latch 18.10 normal -1]
 
 # mq from the master's middle strap to the slave's input riser
 set slave_in [dict get $slave riser]
 via_li_m1 $slave_in $t2
 
-# sq from the slave's middle strap to the output inverter
-m1_thin $q_pad $t2 [dict get $slave out] $t2
+# sq on the middle li track to the output inverter
+li_wire $q_pad $t2 [dict get $slave out] $t2
 
 #------------------------------------------------------------------------------
 # Comparator
 #------------------------------------------------------------------------------
 
-# Two diffusion pairs with a gap between them.  The left pair holds the mn
-# and hq devices, the right pair the mq and hn devices.  mn and hn arrive as
-# poly from the latch inverters at either side.  mq and hq reach the gap on
-# the middle met1 strap from either side, land low and high there, and go
-# on to their columns as poly; hq's passes under the left pair's xn strap.
-set cmp_a   [expr {[dict get $master out] + 0.56}]
+# Two diffusion pairs with a gap between them, an OAI22 whose output is
+# ERR_PRE.  The left pair holds the mn and hq devices and shares the master
+# inverter's supply contact, the right pair the mq and hn devices.  mn and
+# hn arrive as poly from the latch inverters at either side.  mq and hq
+# reach the gap on the middle met1 strap from either side, land low and
+# high there, and go on to their columns as poly.
+set cmp_a   [expr {[dict get $master out] + 0.44}]
 set mn_col  [expr {$cmp_a + 0.22}]
 set cmp_b   [expr {$cmp_a + 0.44}]
 set hq_col  [expr {$cmp_a + 0.66}]
@@ -255,22 +255,21 @@ foreach x [list $mn_col $hq_col $mq_col $hn_col] {
     column $x
 }
 
-# left pair: [VGND] mn [xb] hq [xn] below, [xn] mn [xp] hq [xn] above
-gate::to_gnd $cmp_a
-li_wire $cmp_a $p_pad $cmp_a $t3 $cmp_c $t3
-through $cmp_c
-via_li_m1 $cmp_c $m_low
-via_li_m1 $cmp_b $m_high
+# left pair: [VGND] mn [xs] hq [VGND] below, [VPWR] mn [xb] hq [ERR_PRE] above
+gate::to_gnd $cmp_c
+via_li_m1 $cmp_b $m_low
+via_li_m1 $cmp_c $m_high
 
-# right pair: [VGND] mq [xa] hn [xn] below, [xp] mq [VPWR] hn [xp] above
-gate::to_gnd $cmp_d
-gate::to_vdd $cmp_e
-via_li_m1 $cmp_d $m_high
+# right pair: [xs] mq [ERR_PRE] hn [xs] below, [VPWR] mq [xa] hn [ERR_PRE] above
+gate::to_vdd $cmp_d
+via_li_m1 $cmp_d $m_low
 via_li_m1 $cmp_f $m_low
+li_wire $cmp_e $n_pad $cmp_e $t1 $cmp_f $t1 $cmp_f $p_pad
 via_li_m1 $cmp_f $m_high
 
-# xp across both pairs
-m1_wire $cmp_b $m_high $cmp_f $m_high
+# xs below and ERR_PRE above across both pairs
+m1_thin $cmp_b $m_low $cmp_f $m_low
+m1_wire $cmp_c $m_high $cmp_f $m_high
 
 # mn from the master inverter's gate, under the master output strap
 poly_wire [dict get $master inv] $t2 $mn_col $t2
@@ -294,9 +293,6 @@ poly_wire [dict get $shadow inv] $t2 $hn_col $t2
 # hq on the shadow's middle strap
 m1_thin $hq_pad $t2 [dict get $shadow out] $t2
 
-# xn on the low strap to the error inverter
-m1_thin $xn_drop $m_low $cmp_f $m_low
-
 #------------------------------------------------------------------------------
 # Data input and delay element
 #------------------------------------------------------------------------------
@@ -304,7 +300,7 @@ m1_thin $xn_drop $m_low $cmp_f $m_low
 # Two islands: stages three and two around one supply contact, then stage
 # one and the data input inverter around another.  Each stage lands its two
 # gates with one pad between them.
-set db_x    23.98
+set db_x    23.52
 set di      [expr {$db_x - 0.22}]
 set in_gnd  [expr {$db_x - 0.44}]
 set a1      [expr {$db_x - 0.66}]
@@ -330,7 +326,7 @@ foreach x [list $in_gnd $dly_gnd] {
 }
 
 # D on stage one and the input inverter, with its pin beside the landing
-set d_pin   23.23
+set d_pin   22.77
 bridge_pad $b1 $a1 $t2
 rect li [expr {$e1_x - 0.165}] 1.105 [expr {$d_pin + 0.085}] 1.355
 poly_wire $a1 $t2 $di $t2
@@ -356,7 +352,7 @@ rect li [expr {[dict get $shadow riser] - 0.085}] 0.26 \
 
 # db leaves the input inverter on the low strap, which is free across the
 # shadow, climbs beside the shadow output to the high strap and steps down
-# to the through track, which passes under the xp vias.  It steps back up
+# to the through track, which passes under the ERR_PRE vias.  It steps back up
 # before the master and joins the master's PMOS input on the high strap.
 set db_rise [expr {$cmp_f + 0.43}]
 set db_drop [expr {$cmp_b - 0.43}]
@@ -387,9 +383,9 @@ m1_thin $clkbb_x $t1 $clock_end $t1
 # Pins
 #------------------------------------------------------------------------------
 
-pin CLK     $clk_pad 2.21 input
+pin CLK     $clk_pin 1.19 input
 pin D       $d_pin   1.19 input
-pin ERR_PRE $err_pin 1.19 output
-pin Q       $q_out   2.21 output
+pin ERR_PRE $cmp_c   2.21 output
+pin Q       $q_pin   2.21 output
 
 finish $out_dir
