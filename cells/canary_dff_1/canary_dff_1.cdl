@@ -18,8 +18,12 @@ XMP_CK2  clkbb clkb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMP_CK2B clkbb clkb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
 * data input, db = !D
+* Two fingers, because db crosses the shadow and the comparator on met1
+* to the master.
 XMN_DI  db    D     VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_DIB db    D     VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_DI  db    D     VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_DIB db    D     VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
 * master latch, open while CLK is low, mn = !D
 XMN_MT  mn    clkb  db   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15

@@ -5,7 +5,7 @@
 namespace import cell::*
 namespace import gate::*
 
-begin canary_dff_1 52
+begin canary_dff_1 53
 
 # device rows and channel tracks
 set n_w     0.42
@@ -331,6 +331,15 @@ bridge_pad $b1 $a1 $t2
 rect li [expr {$e1_x - 0.165}] 1.105 [expr {$d_pin + 0.085}] 1.355
 poly_wire $a1 $t2 $di $t2
 through $db_x
+
+# second input finger beyond db, its gate bridged under the db strap
+set di2     [expr {$db_x + 0.22}]
+set in_edge [expr {$db_x + 0.44}]
+pair_fet $di2
+column $di2
+poly_wire $di $t2 $di2 $t2
+gate::to_gnd $in_edge
+gate::to_vdd $in_edge
 
 # d1 along the middle track to stage two
 through $d1_x
