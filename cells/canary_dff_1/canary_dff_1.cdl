@@ -28,8 +28,8 @@ XMP_DIB db    D     VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * master latch, open while CLK is low, mn = !D
 XMN_MT  mn    clkb  db   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_MT  mn    clkbb db   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-* The master inverter has two fingers, because mq drives the slave pass
-* gate against its feedback at the clock edge.
+* The master inverter has two fingers, because at the clock edge mq drives
+* 6 um of met1 and the slave pass gate against the slave's feedback.
 XMN_MI  mq    mn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMN_MIB mq    mn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_MI  mq    mn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
@@ -42,7 +42,8 @@ XMP_MF2 mn    clkb  mfp  VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * slave latch, open while CLK is high, sn = D
 XMN_ST  sn    clkbb mq   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_ST  sn    clkb  mq   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-* The slave inverter has two fingers for the Q driver and the feedback.
+* The slave inverter has two fingers, because sq drives the 0.52/0.84 um
+* output inverter and the slave feedback.
 XMN_SI  sq    sn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMN_SIB sq    sn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_SI  sq    sn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
@@ -84,9 +85,8 @@ XMP_HF2 hn    clkb  hfp  VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
 * comparator, ERR_PRE = !((mn | hq) & (mq | hn)) is high while the latches
 * differ
-* An OAI22 drives ERR_PRE itself.  Its pull-down ends a prediction through
-* NMOS only, on hn for a falling D and on hq for a rising one, and no
-* comparator net runs beside the clock straps.
+* An OAI22 drives ERR_PRE without an output inverter, so a prediction ends
+* through its NMOS pull-down, on hn for a falling D and on hq for a rising one.
 XMN_X1  ERR_PRE mq  xs   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMN_X2  ERR_PRE hn  xs   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMN_X3  xs    mn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
