@@ -83,16 +83,15 @@ XMN_HF2 hn    clkbb hfn  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_HF1 hfp   hq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMP_HF2 hn    clkb  hfp  VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
-* comparator, ERR_PRE = !((mn | hq) & (mq | hn)) is high while the latches
-* differ
-* An OAI22 drives ERR_PRE without an output inverter, so a prediction ends
-* through its NMOS pull-down, on hn for a falling D and on hq for a rising one.
-XMN_X1  ERR_PRE mq  xs   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMN_X2  ERR_PRE hn  xs   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMN_X3  xs    mn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMN_X4  xs    hq    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_X1  xa    mq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP_X2  ERR_PRE hn  xa   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP_X3  xb    mn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP_X4  ERR_PRE hq  xb   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+* comparator, xn = !(mq & hn | mn & hq) is high while the latches agree
+XMN_X1  xa    mq    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_X2  xn    hn    xa   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_X3  xb    mn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_X4  xn    hq    xb   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMP_X1  xp    mq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_X2  xp    hn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_X3  xn    mn    xp   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_X4  xn    hq    xp   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMN_E   ERR_PRE xn  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMP_E   ERR_PRE xn  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 .ENDS

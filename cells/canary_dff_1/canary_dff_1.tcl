@@ -5,7 +5,7 @@
 namespace import cell::*
 namespace import gate::*
 
-begin canary_dff_1 53
+begin canary_dff_1 55
 
 # device rows and channel tracks
 set n_w     0.42
@@ -66,8 +66,8 @@ proc m1_thin {x1 y1 x2 y2} {
 # clock high and its second low; the slave's variant the other way round.
 # A direction of -1 mirrors the latch about x.  With two fingers the
 # inverter takes a second gate beyond the output and ends on a supply
-# contact, which a neighbour may share; the slave joins its two gates under
-# the output strap, the master through the mn poly that leaves it.
+# contact, which a neighbour may share, and the two gates join under the
+# output strap.
 proc latch {x variant dir {fingers 1}} {
     set at [list apply {{x dir offset} {expr {$x + $dir * $offset}}} $x $dir]
     set u 1.47
@@ -98,9 +98,7 @@ proc latch {x variant dir {fingers 1}} {
         pair_fet $inv2; column $inv2
         set edge [{*}$at 2.54]
         gate::to_gnd $edge; gate::to_vdd $edge
-        if {$variant ne "normal"} {
-            cell::poly_wire $inv2 $u $inv $u
-        }
+        cell::poly_wire $inv2 $u $inv $u
     }
     set clock_a [{*}$at -0.20]
     set clock_b [{*}$at 0.64]
@@ -149,7 +147,7 @@ proc latch {x variant dir {fingers 1}} {
     via_li_m1 $out $::t2
     m1_thin $fp $::t2 $out $::t2
     return [dict create riser $riser out $out inv $inv fp $fp in_p $in_p \
-        hi $hi lo $lo]
+        hi $hi lo $lo mid $mid edge [{*}$at 2.54]]
 }
 
 #------------------------------------------------------------------------------
@@ -218,7 +216,7 @@ gate::to_vdd $q_sup
 
 set slave  [latch [expr {$q_sup + 0.56 + 2.54}] slave -1 2]
 set master [latch [expr {[dict get $slave riser] + 0.43 + 1.56}] normal 1 2]
-set shadow [latch 18.10 normal -1]
+set shadow [latch 19.03 normal -1]
 
 # mq from the master's middle strap to the slave's input riser
 set slave_in [dict get $slave riser]
@@ -231,48 +229,69 @@ li_wire $q_pad $t2 [dict get $slave out] $t2
 # Comparator
 #------------------------------------------------------------------------------
 
-# Two diffusion pairs with a gap between them, an OAI22 whose output is
-# ERR_PRE.  The left pair holds the mn and hq devices and shares the master
-# inverter's supply contact, the right pair the mq and hn devices.  mn and
-# hn arrive as poly from the latch inverters at either side.  mq and hq
-# reach the gap on the middle met1 strap from either side, land low and
-# high there, and go on to their columns as poly.
-set cmp_a   [expr {[dict get $master out] + 0.44}]
+# The ERR_PRE inverter shares the master's edge supply contact, and the
+# AOI22 follows as two diffusion pairs with a gap between them.  The left
+# pair holds the mn and hq devices, the right pair the mq and hn devices.
+# mn reaches the left pair on the low met1 strap, because the inverter's
+# gate blocks the poly from the master.  hn arrives as poly from the shadow
+# inverter.  mq and hq reach the gap on the middle met1 strap from either
+# side, land low and high there, and go on to their columns as poly.
+set err     [expr {[dict get $master edge] + 0.22}]
+set err_out [expr {$err + 0.22}]
+set err_pin [expr {$err_out - 0.02}]
+set xn_pad  [expr {$err_out + 0.42}]
+set mn_via  [expr {$err_out + 0.34}]
+set cmp_a   [expr {$mn_via + 0.34}]
 set mn_col  [expr {$cmp_a + 0.22}]
 set cmp_b   [expr {$cmp_a + 0.44}]
 set hq_col  [expr {$cmp_a + 0.66}]
 set cmp_c   [expr {$cmp_a + 0.88}]
 set mq_pad  [expr {$cmp_c + 0.42}]
-set hq_pad  [expr {$mq_pad + 0.48}]
+set hq_pad  [expr {$mq_pad + 0.43}]
 set hq_y    1.52
 set cmp_d   [expr {$hq_pad + 0.20}]
 set mq_col  [expr {$cmp_d + 0.22}]
 set cmp_e   [expr {$cmp_d + 0.44}]
 set hn_col  [expr {$cmp_d + 0.66}]
 set cmp_f   [expr {$cmp_d + 0.88}]
-foreach x [list $mn_col $hq_col $mq_col $hn_col] {
+foreach x [list $err $mn_col $hq_col $mq_col $hn_col] {
     pair_fet $x
     column $x
 }
 
-# left pair: [VGND] mn [xs] hq [VGND] below, [VPWR] mn [xb] hq [ERR_PRE] above
-gate::to_gnd $cmp_c
-via_li_m1 $cmp_b $m_low
-via_li_m1 $cmp_c $m_high
+# ERR_PRE inverter, xn landing beyond its output strap
+through $err_out
+poly_wire $err $hq_y $xn_pad $hq_y
+polycon $xn_pad $hq_y
+via_li_m1 $err_pin $m_high
+m1_wire [expr {$err_pin - 0.07}] $m_high [expr {$err_pin + 0.07}] $m_high
 
-# right pair: [xs] mq [ERR_PRE] hn [xs] below, [VPWR] mq [xa] hn [ERR_PRE] above
-gate::to_vdd $cmp_d
-via_li_m1 $cmp_d $m_low
+# left pair: [VGND] mn [xb] hq [xn] below, [xn] mn [xp] hq [xn] above
+gate::to_gnd $cmp_a
+li_wire $xn_pad $hq_y $cmp_a $hq_y $cmp_a $p_pad
+li_wire $cmp_a $t3 $cmp_c $t3
+through $cmp_c
+via_li_m1 $cmp_c $m_low
+via_li_m1 $cmp_b $m_high
+
+# right pair: [VGND] mq [xa] hn [xn] below, [xp] mq [VPWR] hn [xp] above
+gate::to_gnd $cmp_d
+gate::to_vdd $cmp_e
+via_li_m1 $cmp_d $m_high
 via_li_m1 $cmp_f $m_low
-li_wire $cmp_e $n_pad $cmp_e $t1 $cmp_f $t1 $cmp_f $p_pad
 via_li_m1 $cmp_f $m_high
 
-# xs below and ERR_PRE above across both pairs
-m1_thin $cmp_b $m_low $cmp_f $m_low
-m1_wire $cmp_c $m_high $cmp_f $m_high
+# xp above and xn below across both pairs
+m1_wire $cmp_b $m_high $cmp_f $m_high
+m1_thin $cmp_c $m_low $cmp_f $m_low
 
-# mn from the master inverter's gate, under the master output strap
-poly_wire [dict get $master inv] $t2 $mn_col $t2
+# mn from the master's middle contact, landing on its own column
+set mn_src [dict get $master mid]
+via_li_m1 $mn_src $m_low
+m1_thin $mn_src $m_low $mn_via $m_low
+via_li_m1 $mn_via $m_low
+li_wire $mn_via $m_low $mn_via $t1 $mn_col $t1
+polycon $mn_col $t1
 
 # mq and hq landings in the gap
 polycon $mq_pad $t1
@@ -300,7 +319,7 @@ m1_thin $hq_pad $t2 [dict get $shadow out] $t2
 # Two islands: stages three and two around one supply contact, then stage
 # one and the data input inverter around another.  Each stage lands its two
 # gates with one pad between them.
-set db_x    23.52
+set db_x    24.45
 set di      [expr {$db_x - 0.22}]
 set in_gnd  [expr {$db_x - 0.44}]
 set a1      [expr {$db_x - 0.66}]
@@ -326,7 +345,7 @@ foreach x [list $in_gnd $dly_gnd] {
 }
 
 # D on stage one and the input inverter, with its pin beside the landing
-set d_pin   22.77
+set d_pin   23.69
 bridge_pad $b1 $a1 $t2
 rect li [expr {$e1_x - 0.165}] 1.105 [expr {$d_pin + 0.085}] 1.355
 poly_wire $a1 $t2 $di $t2
@@ -361,10 +380,11 @@ rect li [expr {[dict get $shadow riser] - 0.085}] 0.26 \
 
 # db leaves the input inverter on the low strap, which is free across the
 # shadow, climbs beside the shadow output to the high strap and steps down
-# to the through track, which passes under the ERR_PRE vias.  It steps back up
-# before the master and joins the master's PMOS input on the high strap.
+# to the through track, which passes under the xp vias and the ERR_PRE pin.
+# It steps back up over the master's edge contact and joins the master's
+# PMOS input on the high strap.
 set db_rise [expr {$cmp_f + 0.43}]
-set db_drop [expr {$cmp_b - 0.43}]
+set db_drop [dict get $master edge]
 via_li_m1 $db_x $m_low
 m1_thin $db_rise $m_low $db_x $m_low
 via_li_m1 $db_rise $m_low
@@ -394,7 +414,7 @@ m1_thin $clkbb_x $t1 $clock_end $t1
 
 pin CLK     $clk_pin 1.19 input
 pin D       $d_pin   1.19 input
-pin ERR_PRE $cmp_c   2.21 output
+pin ERR_PRE $err_pin 2.21 output
 pin Q       $q_pin   2.21 output
 
 finish $out_dir
