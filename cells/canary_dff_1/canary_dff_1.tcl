@@ -263,6 +263,8 @@ foreach x [list $err $mn_col $hq_col $mq_col $hn_col] {
 through $err_out
 poly_wire $err $hq_y $xn_pad $hq_y
 polycon $xn_pad $hq_y
+# The pin's met1 stub sits on the high strap, clear of db on the through
+# track below, and is drawn long enough for the met1 minimum area.
 via_li_m1 $err_pin $m_high
 m1_wire [expr {$err_pin - 0.07}] $m_high [expr {$err_pin + 0.07}] $m_high
 
