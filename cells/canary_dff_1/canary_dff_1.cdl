@@ -6,20 +6,34 @@
 *.PININFO CLK:I D:I VGND:I VNB:I VPB:I VPWR:I ERR_PRE:O Q:O
 
 * clock buffer, clkb = !CLK, clkbb = CLK
-XMN_CK1 clkb  CLK   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_CK1 clkb  CLK   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMN_CK2 clkbb clkb  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_CK2 clkbb clkb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+* Two fingers in each stage, because the phases drive six latch gates
+* each and about 16 um of met1 across the cell.
+XMN_CK1  clkb  CLK   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_CK1B clkb  CLK   VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMP_CK1  clkb  CLK   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_CK1B clkb  CLK   VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMN_CK2  clkbb clkb  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_CK2B clkbb clkb  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMP_CK2  clkbb clkb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_CK2B clkbb clkb  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
 * data input, db = !D
+* Two fingers, because db crosses the shadow and the comparator on met1
+* to the master.
 XMN_DI  db    D     VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_DIB db    D     VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_DI  db    D     VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_DIB db    D     VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 
 * master latch, open while CLK is low, mn = !D
 XMN_MT  mn    clkb  db   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_MT  mn    clkbb db   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+* The master inverter has two fingers, because at the clock edge mq drives
+* 6 um of met1 and the slave pass gate against the slave's feedback.
 XMN_MI  mq    mn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_MIB mq    mn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_MI  mq    mn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_MIB mq    mn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMN_MF1 mfn   mq    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMN_MF2 mn    clkbb mfn  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_MF1 mfp   mq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
@@ -28,8 +42,12 @@ XMP_MF2 mn    clkb  mfp  VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * slave latch, open while CLK is high, sn = D
 XMN_ST  sn    clkbb mq   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_ST  sn    clkb  mq   VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+* The slave inverter has two fingers, because sq drives the 0.52/0.84 um
+* output inverter and the slave feedback.
 XMN_SI  sq    sn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN_SIB sq    sn    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_SI  sq    sn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_SIB sq    sn    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMN_SF1 sfn   sq    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMN_SF2 sn    clkb  sfn  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_SF1 sfp   sq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
