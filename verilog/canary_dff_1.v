@@ -13,12 +13,12 @@ module canary_dff_1 (CLK, D, ERR_PRE, Q);
     reg    Q;
 
     // prediction delays (ns)
-    localparam real MASTER_RISE  = 0.116;
-    localparam real MASTER_FALL  = 0.139;
+    localparam real MASTER_RISE  = 0.095;
+    localparam real MASTER_FALL  = 0.108;
     localparam real MASTER_CLOCK = 0.000;
-    localparam real SHADOW_RISE  = 0.415;
-    localparam real SHADOW_FALL  = 0.485;
-    localparam real COMPARE      = 0.491;
+    localparam real SHADOW_RISE  = 0.429;
+    localparam real SHADOW_FALL  = 0.538;
+    localparam real COMPARE      = 0.348;
 
     reg    master_rise;
     reg    master_fall;
@@ -78,10 +78,10 @@ module canary_dff_1 (CLK, D, ERR_PRE, Q);
     assign ERR_PRE = compare;
 
     specify
-        $setup(posedge D, posedge CLK, 0.243);
-        $setup(negedge D, posedge CLK, 0.179);
-        $hold(posedge CLK, posedge D, -0.098);
-        $hold(posedge CLK, negedge D, -0.063);
-        (posedge CLK => (Q +: D)) = (0.369, 0.467);
+        $setup(posedge D, posedge CLK, 0.158);
+        $setup(negedge D, posedge CLK, 0.137);
+        $hold(posedge CLK, posedge D, -0.078);
+        $hold(posedge CLK, negedge D, -0.052);
+        (posedge CLK => (Q +: D)) = (0.308, 0.323);
     endspecify
 endmodule
