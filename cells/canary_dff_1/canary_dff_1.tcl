@@ -319,8 +319,8 @@ m1_thin $hq_pad $t2 [dict get $shadow out] $t2
 #------------------------------------------------------------------------------
 
 # Two islands: stages three and two around one supply contact, then stage
-# one and the data input inverter around another.  Each stage lands its two
-# gates with one pad between them.
+# one and the data input inverter around another.  Each stacked stage lands
+# its two gates with one pad between them.
 set db_x    24.45
 set di      [expr {$db_x - 0.22}]
 set in_gnd  [expr {$db_x - 0.44}]
@@ -333,11 +333,9 @@ set b2      [expr {$d2_x - 0.22}]
 set e2_x    [expr {$d2_x - 0.44}]
 set a2      [expr {$d2_x - 0.66}]
 set dly_gnd [expr {$d2_x - 0.88}]
-set a3      [expr {$d2_x - 1.10}]
-set e3_x    [expr {$d2_x - 1.32}]
-set b3      [expr {$d2_x - 1.54}]
-set dd_x    [expr {$d2_x - 1.76}]
-foreach x [list $di $a1 $b1 $b2 $a2 $a3 $b3] {
+set g3      [expr {$d2_x - 1.10}]
+set dd_x    [expr {$d2_x - 1.32}]
+foreach x [list $di $a1 $b1 $b2 $a2 $g3] {
     pair_fet $x
     column $x
 }
@@ -368,13 +366,14 @@ bridge_pad $a2 $b2 $t2
 li_wire $d1_x $t2 $e2_x $t2
 
 # d2 on both outer tracks to stage three, past the stage two landing
-bridge_pad $b3 $a3 $t2
-li_wire $d2_x $n_pad $d2_x $t1 $e3_x $t1 $e3_x $t3 $d2_x $t3 $d2_x $p_pad
-through $dd_x
+polycon $g3 $t2
+li_wire $d2_x $n_pad $d2_x $t1 $g3 $t1 $g3 $t3 $d2_x $t3 $d2_x $p_pad
 
-# dd joins the shadow's input riser
-rect li [expr {[dict get $shadow riser] - 0.085}] 0.26 \
-        [expr {$dd_x + 0.085}] 2.425
+# dd joins the shadow's input riser along both rows.  A strap through the
+# channel at dd would sit too close to the stage three landing.
+set dd_riser [dict get $shadow riser]
+li_wire $dd_riser $n_pad $dd_x $n_pad
+li_wire $dd_riser $p_pad $dd_x $p_pad
 
 #------------------------------------------------------------------------------
 # db across the shadow and the comparator
