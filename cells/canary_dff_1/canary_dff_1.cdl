@@ -63,16 +63,18 @@ XMP_Q   Q     sq    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 * process, supply and temperature.
 * The last stage is a plain inverter, because with two stacked PMOS there
 * the delay of a falling D after extraction was far above about 250 ps.
+* The PMOS of stages two and three are 0.52 um, so that a rising D is
+* delayed nearly as long as a falling one.
 XMN_E1A e1n   D     VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMN_E1B d1    D     e1n  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMP_E1A e1p   D     VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMP_E1B d1    D     e1p  VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMN_E2A e2n   d1    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
 XMN_E2B d2    d1    e2n  VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_E2A e2p   d1    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMP_E2B d2    d1    e2p  VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_E2A e2p   d1    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.52 l=0.15
+XMP_E2B d2    d1    e2p  VPB sky130_fd_pr__pfet_01v8_hvt w=0.52 l=0.15
 XMN_E3  dd    d2    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP_E3  dd    d2    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMP_E3  dd    d2    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.52 l=0.15
 
 * shadow latch, open while CLK is low, hn = !D delayed
 XMN_HT  hn    clkb  dd   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15

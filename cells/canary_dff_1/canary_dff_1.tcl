@@ -335,10 +335,21 @@ set a2      [expr {$d2_x - 0.66}]
 set dly_gnd [expr {$d2_x - 0.88}]
 set g3      [expr {$d2_x - 1.10}]
 set dd_x    [expr {$d2_x - 1.32}]
-foreach x [list $di $a1 $b1 $b2 $a2 $g3] {
+foreach x [list $di $a1 $b1] {
     pair_fet $x
     column $x
 }
+
+# The PMOS of stages two and three are narrower, so that a rising D is
+# delayed nearly as long as a falling one.  Their gates end higher, so the
+# columns reach further up.
+set dly_p_w 0.52
+foreach x [list $b2 $a2 $g3] {
+    fet nfet $x $n_w 0.15 1 $cover
+    fet pfet $x $dly_p_w 0.15 1 $cover
+    poly_wire $x 0.78 $x 1.84
+}
+
 foreach x [list $in_gnd $dly_gnd] {
     gate::to_gnd $x
     gate::to_vdd $x
