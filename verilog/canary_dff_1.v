@@ -16,8 +16,8 @@ module canary_dff_1 (CLK, D, ERR_PRE, Q);
     localparam real MASTER_RISE  = 0.095;
     localparam real MASTER_FALL  = 0.108;
     localparam real MASTER_CLOCK = 0.000;
-    localparam real SHADOW_RISE  = 0.429;
-    localparam real SHADOW_FALL  = 0.538;
+    localparam real SHADOW_RISE  = 0.328;
+    localparam real SHADOW_FALL  = 0.376;
     localparam real COMPARE      = 0.348;
 
     reg    master_rise;
