@@ -226,30 +226,32 @@ part of the margin bench, and it is not built yet because no slice exists.
 4 Coverage at this stage
 ========================
 
-At this stage the cell template, the cells errcol4_1 and errhold_lat_1 and the
-characteriser are built. The signoff command judges the two cells with its
-drc, abutment, lvs, pex, lef, original, liberty, logic, arcs and rebuilt
-checks, which all passed in ``bash .ci/run`` at commit 3bbd3f9. In that run
-the worst delay or slew error that the arcs check reported against its own
-ngspice run was 3.8% (1.8 ps), on the fall slew of errcol4_1 from B at
-ss_100C_1v60, 0.05 ns input slew and 0.5 fF load.
+At this stage the cell template, the cells errcol4_1, errhold_lat_1 and
+canary_dff_1 and the characteriser are built. In ``bash .ci/run`` on a clean
+clone at commit ec97453, signoff's lock, drc, abutment, lvs, pex, lef,
+original, liberty and rebuilt checks passed for the three cells. Its logic
+and arcs checks passed every item except six each of canary_dff_1, which
+signoff/pending lists with a reason that starts with 'tool:'. The logic
+check asks ERR_PRE for two known levels, which a canary's ERR_PRE never
+takes in slow vectors, and the arcs check counts the rise of ERR_PRE at the
+setup limit as a failure, although a D at setup lies inside the prediction
+window. The D-arrival sweep of the extracted canary stands in for both. In
+that run the worst delay or slew error that the arcs check reported against
+its own ngspice run was 3.8% (1.8 ps), on the fall slew of errcol4_1 from B
+at ss_100C_1v60, 0.05 ns input slew and 0.5 fF load, and the worst of
+canary_dff_1 was 2.8% (0.7 ps), on the rise slew of Q at tt_025C_1v80.
 
-Two findings bear on what is built. For R12, errcol4_1 is 10 sites wide
-against its budget of 12, and errhold_lat_1 is 16 sites wide against 20, as
-the LEF SIZE that the lef check holds to the layout gives them. For R8, the
-two cells took 5.85 CPU-minutes of characterisation in that run. The other
-seven cells are not built, so the cost of the whole library is an estimate
-from the measured processes. In that run a corner of errcol4_1 took 42 to 45
-CPU-s in one process, and a corner of errhold_lat_1 took 47 to 52 CPU-s in
-its delay family and 23 to 26 CPU-s in its constraint family of 13 to 16
-transients. Of each process, about 13 CPU-s go to reading and expanding the
-kit's models (7.1 s loading, 1.8 s parsing and 4.7 s expansion, as
-ngspice's ``rusage all`` gave them for the tt delay deck of errhold_lat_1
-that ``make char`` writes at commit 3bbd3f9). The estimate for a
-flip-flop scales the simulation time of the latch by about 56 devices
-against 18, with 70 copies in the delay family against 91, 16 searches in
-the constraint family, and a third family of the same cost for the figures
-of a prediction.
+Three findings bear on what is built. For R5, the D-arrival sweep of
+canary_dff_1 alone runs in CI in ngspice on its extraction and in Icarus on
+its Verilog model, and their thresholds agree within 10% of t_dly. For R12,
+errcol4_1 is 10 sites wide against its budget of 12, errhold_lat_1 16
+against 20 and canary_dff_1 55 against 50, as the LEF SIZE that the lef
+check holds to the layout gives them. For R8, the three cells took
+24.3 CPU-minutes of characterisation in that run, of which canary_dff_1
+took 19.0 in six processes (a delay and a constraint family at each
+corner). Its constraint processes took 13 to 15 transients each. The other six
+cells are not built, so the cost of the whole library is an estimate that
+takes each flip-flop at the measured cost of canary_dff_1.
 
 .. list-table::
    :header-rows: 1
@@ -259,21 +261,24 @@ of a prediction.
      - CPU-minutes for three corners
      - Source
    * - errcol4_1, errhold_lat_1
-     - 5.9
+     - 5.3
+     - measured
+   * - canary_dff_1
+     - 19.0
      - measured
    * - dlyel_1, ckdly_1
      - 1.6
      - estimate
-   * - five flip-flops (two canaries, two soft-edge canaries, soft-edge)
-     - 48
+   * - four more flip-flops (canary_dff_2, the soft-edge canaries, softedge_dff_1)
+     - 76
      - estimate
    * - all nine cells
-     - 56
+     - 102
      - estimate, over the cap of 45
 
 The overrun is listed in signoff/pending as ``ci:characterisation``.
 
-The benches, the block and the fault patches do not exist yet, so no other
-finding has a covering test. Each test is added with the part that it guards,
-and its row in signoff/pending is removed once that test runs in CI and
-passes.
+The benches of the studies, the block and the fault patches do not exist
+yet, so no other finding has a covering test. Each test is added with the
+part that it guards, and its row in signoff/pending is removed once that
+test runs in CI and passes.
