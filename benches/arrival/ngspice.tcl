@@ -52,14 +52,12 @@ proc arrival::points {first last step {reference ""}} {
 }
 
 # D of one copy: the old level, then a ramp whose 50% point is ps before
-# the edge
+# the edge, as the characteriser drives a setup search
 proc arrival::data {direction ps vdd} {
     variable edge
     variable slew
-    set from [expr {$direction eq "rise" ? 0 : $vdd}]
-    set to   [expr {$vdd - $from}]
-    set cross [expr {$edge - $ps / 1000.0}]
-    return [concat [list 0 $from] [deck::edge [expr {$cross - $slew / 1.2}] $slew $from $to]]
+    set old [expr {$direction eq "rise" ? 0 : 1}]
+    return [char::data_wave setup $old [expr {1 - $old}] $edge $slew [expr {$ps / 1000.0}] $vdd]
 }
 
 proc arrival::deck {cell corner netlist path directions} {
