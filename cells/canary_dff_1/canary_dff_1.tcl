@@ -5,7 +5,7 @@
 namespace import cell::*
 namespace import gate::*
 
-begin canary_dff_1 55
+begin canary_dff_1 52
 
 # device rows and channel tracks
 set n_w     0.42
@@ -47,6 +47,12 @@ proc bridge_pad {left right y} {
     cell::polycon [expr {($left + $right) / 2.0}] $y
 }
 
+# met2 track nearest to x, where a pin's via can land
+proc track {x} {
+    set pitch 0.46
+    expr {0.23 + $pitch * round(($x - 0.23) / $pitch)}
+}
+
 # met1 strap 0.14 wide, for runs between tracks that carry vias
 proc m1_thin {x1 y1 x2 y2} {
     cell::rect m1 [expr {min($x1, $x2) - 0.07}] [expr {min($y1, $y2) - 0.07}] \
@@ -58,26 +64,29 @@ proc m1_thin {x1 y1 x2 y2} {
 #------------------------------------------------------------------------------
 
 # Offset latch: the clock columns at x and x + 0.44 carry one clock on both
-# rows each, and the feedback devices on the output sit apart on their own
-# diffusion.  The input reaches its NMOS contact through a riser beyond the
-# feedback PMOS and its PMOS contact on the upper met1 strap, and the
-# output reaches the feedback PMOS on the middle strap, which leaves the
-# lower strap free across the latch.  The normal variant lands its first
-# clock high and its second low; the slave's variant the other way round.
-# A direction of -1 mirrors the latch about x.  With two fingers the
-# inverter takes a second gate beyond the output and ends on a supply
-# contact, which a neighbour may share, and the two gates join under the
-# output strap.
+# rows each, and the feedback devices on the output sit on opposite ends.
+# The feedback PMOS shares the PMOS contact beside the clock columns and
+# lands outwards, above the first clock landing.  The input reaches its
+# NMOS contact through a riser beyond the feedback PMOS and its PMOS contact
+# on the upper met1 strap, and the output reaches the feedback PMOS on the
+# middle strap, which leaves the lower strap free across the latch.  Both
+# variants land the first clock low; the normal variant takes it up to the
+# upper strap and lands its second clock low too, the slave's variant lands
+# its second clock high.  A direction of -1 mirrors the latch about x.  With
+# two fingers the inverter takes a second gate beyond the output and ends
+# on a supply contact, which a neighbour may share, and the two gates join
+# under the output strap.
 proc latch {x variant dir {fingers 1}} {
     set at [list apply {{x dir offset} {expr {$x + $dir * $offset}}} $x $dir]
     set u 1.47
     foreach c [list $x [{*}$at 0.44]] { pair_fet $c; column $c }
-    set fp [{*}$at -1.00]
+    set fp   [{*}$at -0.44]
+    set fpad [{*}$at -0.62]
     fet pfet $fp $::p_w 0.15 1 $::cover
-    cell::poly_wire $fp $::t2 $fp 1.72
-    polycon $fp $::t2
-    gate::to_vdd [{*}$at -1.22]
-    li_wire [{*}$at -0.78] $::p_pad [{*}$at -0.22] $::p_pad
+    cell::poly_wire $fp 1.72 $fp $u $fpad $u
+    polycon $fpad $u
+    li_wire $fpad $u $fpad $::t2
+    gate::to_vdd [{*}$at -0.66]
     set fn  [{*}$at 1.44]
     set inv [{*}$at 1.88]
     fet nfet $fn $::n_w 0.15 1 $::cover
@@ -102,10 +111,10 @@ proc latch {x variant dir {fingers 1}} {
     }
     set clock_a [{*}$at -0.20]
     set clock_b [{*}$at 0.64]
+    cell::poly_wire $x $::t1 $clock_a $::t1
+    polycon $clock_a $::t1
     if {$variant eq "normal"} {
-        cell::poly_wire $x $u $clock_a $u
-        polycon $clock_a $u
-        li_wire $clock_a $u $clock_a $::t3
+        li_wire $clock_a $::t1 $clock_a $::t3
         cell::poly_wire [{*}$at 0.44] $::t1 $clock_b $::t1
         polycon $clock_b $::t1
         li_wire $mid $::t2 $inv_pad $::t2
@@ -114,8 +123,6 @@ proc latch {x variant dir {fingers 1}} {
         li_wire $out $::t1 $fn $::t1
         set hi $clock_a; set lo $clock_b
     } else {
-        cell::poly_wire $x $::t1 $clock_a $::t1
-        polycon $clock_a $::t1
         set ub 1.525
         cell::poly_wire [{*}$at 0.44] $ub $clock_b $ub
         polycon $clock_b $ub
@@ -134,7 +141,7 @@ proc latch {x variant dir {fingers 1}} {
     via_li_m1 $lo $::t1
 
     # input riser, strap to the PMOS input and NMOS level to the NMOS input
-    set riser [{*}$at -1.56]
+    set riser [{*}$at -1.05]
     set in_n  [{*}$at -0.22]
     set in_p  [{*}$at 0.66]
     li_wire $riser 2.22 $riser $::n_pad $in_n $::n_pad
@@ -143,10 +150,10 @@ proc latch {x variant dir {fingers 1}} {
     m1_wire $riser 2.22 $in_p 2.22
 
     # output to the feedback PMOS on the middle strap
-    via_li_m1 $fp $::t2
+    via_li_m1 $fpad $::t2
     via_li_m1 $out $::t2
-    m1_thin $fp $::t2 $out $::t2
-    return [dict create riser $riser out $out inv $inv fp $fp in_p $in_p \
+    m1_thin $fpad $::t2 $out $::t2
+    return [dict create riser $riser out $out inv $inv fp $fpad in_p $in_p \
         hi $hi lo $lo mid $mid edge [{*}$at 2.54]]
 }
 
@@ -215,8 +222,8 @@ gate::to_vdd $q_sup
 #------------------------------------------------------------------------------
 
 set slave  [latch [expr {$q_sup + 0.56 + 2.54}] slave -1 2]
-set master [latch [expr {[dict get $slave riser] + 0.43 + 1.56}] normal 1 2]
-set shadow [latch 19.03 normal -1]
+set master [latch [expr {[dict get $slave riser] + 0.43 + 1.05}] normal 1 2]
+set shadow [latch [expr {[dict get $master edge] + 6.80}] normal -1]
 
 # mq from the master's middle strap to the slave's input riser
 set slave_in [dict get $slave riser]
@@ -238,7 +245,7 @@ li_wire $q_pad $t2 [dict get $slave out] $t2
 # side, land low and high there, and go on to their columns as poly.
 set err     [expr {[dict get $master edge] + 0.22}]
 set err_out [expr {$err + 0.22}]
-set err_pin [expr {$err_out - 0.02}]
+set err_pin [track [expr {$err_out + 0.10}]]
 set xn_pad  [expr {$err_out + 0.42}]
 set mn_via  [expr {$err_out + 0.34}]
 set cmp_a   [expr {$mn_via + 0.34}]
@@ -321,7 +328,7 @@ m1_thin $hq_pad $t2 [dict get $shadow out] $t2
 # Two islands: stages three and two around one supply contact, then stage
 # one and the data input inverter around another.  Each stacked stage lands
 # its two gates with one pad between them.
-set db_x    24.45
+set db_x    [expr {[dict get $shadow riser] + 3.86}]
 set di      [expr {$db_x - 0.22}]
 set in_gnd  [expr {$db_x - 0.44}]
 set a1      [expr {$db_x - 0.66}]
@@ -356,7 +363,7 @@ foreach x [list $in_gnd $dly_gnd] {
 }
 
 # D on stage one and the input inverter, with its pin beside the landing
-set d_pin   23.69
+set d_pin   [track [expr {$db_x - 0.65}]]
 bridge_pad $b1 $a1 $t2
 rect li [expr {$e1_x - 0.165}] 1.105 [expr {$d_pin + 0.085}] 1.355
 poly_wire $a1 $t2 $di $t2
