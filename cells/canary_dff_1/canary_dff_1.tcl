@@ -5,7 +5,7 @@
 namespace import cell::*
 namespace import gate::*
 
-begin canary_dff_1 52
+begin canary_dff_1 51
 
 # device rows and channel tracks
 set n_w     0.42
@@ -328,7 +328,7 @@ m1_thin $hq_pad $t2 [dict get $shadow out] $t2
 # Two islands: stages three and two around one supply contact, then stage
 # one and the data input inverter around another.  Each stacked stage lands
 # its two gates with one pad between them.
-set db_x    [expr {[dict get $shadow riser] + 3.86}]
+set db_x    [expr {[dict get $shadow riser] + 3.40}]
 set di      [expr {$db_x - 0.22}]
 set in_gnd  [expr {$db_x - 0.44}]
 set a1      [expr {$db_x - 0.66}]
@@ -387,11 +387,11 @@ li_wire $d1_x $t2 $e2_x $t2
 polycon $g3 $t2
 li_wire $d2_x $n_pad $d2_x $t1 $g3 $t1 $g3 $t3 $d2_x $t3 $d2_x $p_pad
 
-# dd joins the shadow's input riser along both rows.  A strap through the
-# channel at dd would sit too close to the stage three landing.
+# dd joins the shadow's input riser beside it over both contacts.  A strap
+# through the channel at dd would sit too close to the stage three landing.
 set dd_riser [dict get $shadow riser]
-li_wire $dd_riser $n_pad $dd_x $n_pad
-li_wire $dd_riser $p_pad $dd_x $p_pad
+rect li $dd_riser 0.26 $dd_x 0.63
+rect li $dd_riser 1.905 $dd_x 2.425
 
 #------------------------------------------------------------------------------
 # db across the shadow and the comparator
