@@ -5,7 +5,7 @@
 namespace import cell::*
 namespace import gate::*
 
-begin canary_dff_1 51
+begin canary_dff_1 50
 
 # device rows and channel tracks
 set n_w     0.42
@@ -223,7 +223,6 @@ gate::to_vdd $q_sup
 
 set slave  [latch [expr {$q_sup + 0.56 + 2.54}] slave -1 2]
 set master [latch [expr {[dict get $slave riser] + 0.43 + 1.05}] normal 1 2]
-set shadow [latch [expr {[dict get $master edge] + 6.80}] normal -1]
 
 # mq from the master's middle strap to the slave's input riser
 set slave_in [dict get $slave riser]
@@ -242,7 +241,9 @@ li_wire $q_pad $t2 [dict get $slave out] $t2
 # mn reaches the left pair on the low met1 strap, because the inverter's
 # gate blocks the poly from the master.  hn arrives as poly from the shadow
 # inverter.  mq and hq reach the gap on the middle met1 strap from either
-# side, land low and high there, and go on to their columns as poly.
+# side.  mq lands low on its own column.  hq takes the upper li track from
+# its via at the right pair's end to a landing in the gap, clear of the mq
+# via, and goes on to its column as poly.
 set err     [expr {[dict get $master edge] + 0.22}]
 set err_out [expr {$err + 0.22}]
 set err_pin [track [expr {$err_out + 0.10}]]
@@ -253,14 +254,14 @@ set mn_col  [expr {$cmp_a + 0.22}]
 set cmp_b   [expr {$cmp_a + 0.44}]
 set hq_col  [expr {$cmp_a + 0.66}]
 set cmp_c   [expr {$cmp_a + 0.88}]
-set mq_pad  [expr {$cmp_c + 0.42}]
-set hq_pad  [expr {$mq_pad + 0.43}]
+set hq_pad  [expr {$cmp_c + 0.42}]
 set hq_y    1.52
 set cmp_d   [expr {$hq_pad + 0.20}]
 set mq_col  [expr {$cmp_d + 0.22}]
 set cmp_e   [expr {$cmp_d + 0.44}]
 set hn_col  [expr {$cmp_d + 0.66}]
 set cmp_f   [expr {$cmp_d + 0.88}]
+set shadow  [latch [expr {$cmp_f + 2.87}] normal -1]
 foreach x [list $err $mn_col $hq_col $mq_col $hn_col] {
     pair_fet $x
     column $x
@@ -302,24 +303,23 @@ via_li_m1 $mn_via $m_low
 li_wire $mn_via $m_low $mn_via $t1 $mn_col $t1
 polycon $mn_col $t1
 
-# mq and hq landings in the gap
-polycon $mq_pad $t1
-li_wire $mq_pad $t1 $mq_pad $t2
-via_li_m1 $mq_pad $t2
-poly_wire $mq_pad $t1 $mq_col $t1
+# mq landing on its column, hq landing in the gap
+polycon $mq_col $t1
+li_wire $mq_col $t1 $mq_col $t2
+via_li_m1 $mq_col $t2
 polycon $hq_pad $hq_y
-li_wire $hq_pad $hq_y $hq_pad $t2
-via_li_m1 $hq_pad $t2
 poly_wire $hq_col $hq_y $hq_pad $hq_y
+via_li_m1 $cmp_f $t2
+li_wire $cmp_f $t2 $cmp_f $t3 $hq_pad $t3 $hq_pad $hq_y
 
 # mq on the master's middle strap, from the slave riser to its landing
-m1_thin $slave_in $t2 $mq_pad $t2
+m1_thin $slave_in $t2 $mq_col $t2
 
 # hn from the shadow inverter's gate, under the shadow output strap
 poly_wire [dict get $shadow inv] $t2 $hn_col $t2
 
 # hq on the shadow's middle strap
-m1_thin $hq_pad $t2 [dict get $shadow out] $t2
+m1_thin $cmp_f $t2 [dict get $shadow out] $t2
 
 #------------------------------------------------------------------------------
 # Data input and delay element
