@@ -240,10 +240,10 @@ li_wire $q_pad $t2 [dict get $slave out] $t2
 # pair holds the mn and hq devices, the right pair the mq and hn devices.
 # mn reaches the left pair on the low met1 strap, because the inverter's
 # gate blocks the poly from the master.  hn arrives as poly from the shadow
-# inverter.  mq and hq reach the gap on the middle met1 strap from either
-# side.  mq lands low on its own column.  hq takes the upper li track from
-# its via at the right pair's end to a landing in the gap, clear of the mq
-# via, and goes on to its column as poly.
+# inverter.  mq and hq come on the middle met1 strap from either side.  mq
+# lands low on its own column; hq drops at the right pair's end, crosses the
+# pair on the upper li track to a landing in the gap and goes on to its
+# column as poly.
 set err     [expr {[dict get $master edge] + 0.22}]
 set err_out [expr {$err + 0.22}]
 set err_pin [track [expr {$err_out + 0.10}]]
