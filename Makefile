@@ -128,14 +128,21 @@ datasheets:
 # Benches
 #------------------------------------------------------------------------------
 
-# D-arrival sweep of the extracted canary at the typical corner, which the
-# R5 test compares with the same sweep of the Verilog model in Icarus
-ARRIVAL := $(BUILD)/arrival/tt_025C_1v80/canary_dff_1.table
+# D-arrival sweep of the extracted canary at each corner. The R5 test
+# compares the typical one with the same sweep of the Verilog model in
+# Icarus, and every corner's bears out its Liberty setup and prediction
+# attributes. The slow corner starts earlier, because its pre_edge lies
+# near 650 ps.
+ARRIVAL := $(CORNERS:%=$(BUILD)/arrival/%/canary_dff_1.table)
+RANGE_tt_025C_1v80 := 700 -50 5 1000
+RANGE_ss_100C_1v60 := 900 -50 5 1000
+RANGE_ff_n40C_1v95 := 700 -50 5 1000
 
-arrival: $(ARRIVAL)
+arrival: $(BUILD)/extracted/canary_dff_1.spice
+	$(MAKE) --no-print-directory -j$(NPROC) $(ARRIVAL)
 
-$(ARRIVAL): $(BUILD)/extracted/canary_dff_1.spice benches/arrival/ngspice.tcl $(CHAR)
-	tclsh benches/arrival/ngspice.tcl canary_dff_1 tt_025C_1v80 $< $(@D) 700 -50 5 1000
+$(BUILD)/arrival/%/canary_dff_1.table: $(BUILD)/extracted/canary_dff_1.spice benches/arrival/ngspice.tcl $(CHAR)
+	tclsh benches/arrival/ngspice.tcl canary_dff_1 $* $< $(@D) $(RANGE_$*)
 
 #------------------------------------------------------------------------------
 # Checks

@@ -101,8 +101,9 @@ below. Section numbers in the fix column refer to the architecture.
        6.2).
      - A D-arrival sweep of each canary alone in Icarus and in ngspice,
        with thresholds within 10% of t_dly, and the cosim rows. For
-       canary_dff_1 the sweep runs in CI at tt_025C_1v80 (``make arrival``
-       and the R5 test of tests/test_arrival.py). The sweep of
+       canary_dff_1 the ngspice sweep runs in CI at all three corners
+       (``make arrival``), and the R5 test of tests/test_arrival.py
+       compares it with Icarus at tt_025C_1v80. The sweep of
        secanary_dff_1 and the cosim rows are not built yet and are listed
        in signoff/pending as ``review:R5``.
    * - R6

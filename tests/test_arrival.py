@@ -18,8 +18,17 @@ SAMPLE = CASES / "canary_tt_sample.lib"
 SS     = CASES / "canary_ss_sample.lib"
 
 # R5 inputs: the ngspice sweep of the extracted cell and the committed Liberty
+CORNERS       = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
 SPICE_TABLE   = ROOT / "build" / "arrival" / "tt_025C_1v80" / "canary_dff_1.table"
 TYPICAL       = ROOT / "lib" / "canary_tt_025C_1v80.lib"
+
+
+def sweep_of(corner):
+    return ROOT / "build" / "arrival" / corner / "canary_dff_1.table"
+
+
+def liberty_of(corner):
+    return ROOT / "lib" / f"canary_{corner}.lib"
 
 sys.path.insert(0, str(BENCH))
 import arrival  # noqa: E402
@@ -408,8 +417,6 @@ def test_r5_icarus_and_ngspice_thresholds_agree(tmp_path):
 # Prediction attributes against the ngspice sweep
 #------------------------------------------------------------------------------
 
-DELAYS = SPICE_TABLE.with_suffix(".delays")
-
 # Liberty values in ps, and a sweep on a 5 ps grid that bears them out
 ATTRIBUTES = {"capture_rise": 52.0, "capture_fall": 71.0, "t_dly_rise": 218.0,
               "t_dly_fall": 262.0, "clk_to_err_pre": 195.0}
@@ -572,18 +579,22 @@ def liberty_prediction_ps(liberty):
     return attributes, setups
 
 
-def test_prediction_attributes_match_the_ngspice_sweep():
-    assert SPICE_TABLE.is_file(), (
-        f"no ngspice sweep table {SPICE_TABLE.relative_to(ROOT)}; the ngspice D-arrival bench writes it")
-    attributes, setups = liberty_prediction_ps(TYPICAL)
-    found = arrival.extract(arrival.read(SPICE_TABLE))
-    delays = arrival.read_delays(DELAYS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_prediction_attributes_match_the_ngspice_sweep(corner):
+    table = sweep_of(corner)
+    assert table.is_file(), (
+        f"no ngspice sweep table {table.relative_to(ROOT)}; the ngspice D-arrival bench writes it")
+    attributes, setups = liberty_prediction_ps(liberty_of(corner))
+    found = arrival.extract(arrival.read(table))
+    delays = arrival.read_delays(table.with_suffix(".delays"))
     assert arrival.attribute_disagreements(attributes, setups, found, delays, 5) == []
 
 
-def test_setup_of_the_liberty_file_holds_in_the_ngspice_sweep():
+@pytest.mark.parametrize("corner", CORNERS)
+def test_setup_of_the_liberty_file_holds_in_the_ngspice_sweep(corner):
     # Stands in for signoff's setup check of canary_dff_1, which counts the
     # prediction at setup as a failure.
-    assert DELAYS.is_file(), f"no ngspice sweep delays {DELAYS.relative_to(ROOT)}"
-    _, setups = liberty_prediction_ps(TYPICAL)
-    assert arrival.setup_disagreements(setups, arrival.read_delays(DELAYS)) == []
+    delays = sweep_of(corner).with_suffix(".delays")
+    assert delays.is_file(), f"no ngspice sweep delays {delays.relative_to(ROOT)}"
+    _, setups = liberty_prediction_ps(liberty_of(corner))
+    assert arrival.setup_disagreements(setups, arrival.read_delays(delays)) == []

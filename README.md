@@ -59,11 +59,12 @@ Liberty files with `make datasheets`, which needs lib/ to be committed
 first because each datasheet names the commit of its figures.
 
 The D-arrival sweep runs the extracted canary in ngspice against one rising
-edge of CLK, for a rising and a falling D at each arrival from 700 ps before
-the edge to 50 ps after it in 5 ps steps, and at 1 ns before it for the
-clock-to-Q of a settled D, and writes whether Q took the new
-value and whether ERR_PRE is high at the falling edge of CLK, with CLK to Q
-and CLK to ERR_PRE, under build/arrival/tt_025C_1v80:
+edge of CLK at each of the three corners, for a rising and a falling D at
+each arrival from 700 ps before the edge (900 ps at ss_100C_1v60) to 50 ps
+after it in 5 ps steps, and at 1 ns before it for the clock-to-Q of a
+settled D. It writes whether Q took the new value and whether ERR_PRE is
+high at the falling edge of CLK, with CLK to Q and CLK to ERR_PRE, under
+build/arrival/CORNER:
 
     make arrival
 
@@ -79,8 +80,8 @@ another sweep table, such as the one of the ngspice bench. The R5 test
 compares the thresholds of each D edge in the Icarus sweep with those of the
 ngspice sweep in build/arrival/tt_025C_1v80/canary_dff_1.table, and fails
 where they differ by more than 10% of that edge's t_dly (`t_dly_rise` or
-`t_dly_fall` of the Liberty file). Two more tests read the ngspice sweep. The
-first holds the five prediction attributes of the Liberty file to the sweep's
+`t_dly_fall` of the Liberty file). Two more tests read the ngspice sweep of
+each corner beside that corner's Liberty file. The first holds the five prediction attributes of the Liberty file to the sweep's
 thresholds and CLK to ERR_PRE, within one grid step. The second holds the
 Liberty setup of each D edge to the sweep's clock-to-Q: at most 10% growth
 at the setup and more, or no capture, 30% short of it.
