@@ -186,8 +186,7 @@ below. Section numbers in the fix column refer to the architecture.
        1).
      - The width of each cell in the signoff run against its
        budget, reported in the datasheets. errcol4_1 and errhold_lat_1 are
-       within 12 and 20 sites. canary_dff_1 is 55 sites against 50, which
-       is listed in signoff/pending as ``library:width:canary_dff_1``.
+       within 12 and 20 sites, and canary_dff_1 is 50 sites against 50.
        secanary_dff_1 is not drawn yet, and its part is listed as
        ``review:R12``.
 

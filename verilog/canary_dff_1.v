@@ -13,12 +13,12 @@ module canary_dff_1 (CLK, D, ERR_PRE, Q);
     reg    Q;
 
     // prediction delays (ns)
-    localparam real MASTER_RISE  = 0.095;
-    localparam real MASTER_FALL  = 0.108;
+    localparam real MASTER_RISE  = 0.092;
+    localparam real MASTER_FALL  = 0.109;
     localparam real MASTER_CLOCK = 0.000;
     localparam real SHADOW_RISE  = 0.328;
-    localparam real SHADOW_FALL  = 0.376;
-    localparam real COMPARE      = 0.348;
+    localparam real SHADOW_FALL  = 0.380;
+    localparam real COMPARE      = 0.344;
 
     reg    master_rise;
     reg    master_fall;
@@ -78,10 +78,10 @@ module canary_dff_1 (CLK, D, ERR_PRE, Q);
     assign ERR_PRE = compare;
 
     specify
-        $setup(posedge D, posedge CLK, 0.158);
-        $setup(negedge D, posedge CLK, 0.137);
-        $hold(posedge CLK, posedge D, -0.078);
+        $setup(posedge D, posedge CLK, 0.152);
+        $setup(negedge D, posedge CLK, 0.136);
+        $hold(posedge CLK, posedge D, -0.075);
         $hold(posedge CLK, negedge D, -0.052);
-        (posedge CLK => (Q +: D)) = (0.308, 0.323);
+        (posedge CLK => (Q +: D)) = (0.308, 0.321);
     endspecify
 endmodule
