@@ -228,7 +228,7 @@ part of the margin bench, and it is not built yet because no slice exists.
 
 At this stage the cell template, the cells errcol4_1, errhold_lat_1 and
 canary_dff_1 and the characteriser are built. In ``bash .ci/run`` on a clean
-clone at commit ec97453, signoff's lock, drc, abutment, lvs, pex, lef,
+clone at commit 55dcad1, signoff's drc, abutment, lvs, pex, lef,
 original, liberty and rebuilt checks passed for the three cells. Its logic
 and arcs checks passed every item except six each of canary_dff_1, which
 signoff/pending lists with a reason that starts with 'tool:'. The logic
@@ -239,16 +239,17 @@ window. The D-arrival sweep of the extracted canary stands in for both. In
 that run the worst delay or slew error that the arcs check reported against
 its own ngspice run was 3.8% (1.8 ps), on the fall slew of errcol4_1 from B
 at ss_100C_1v60, 0.05 ns input slew and 0.5 fF load, and the worst of
-canary_dff_1 was 2.8% (0.7 ps), on the rise slew of Q at tt_025C_1v80.
+canary_dff_1 was 2.2% (0.6 ps), on the rise slew of Q at tt_025C_1v80,
+0.15 ns CLK slew and 0.5 fF load.
 
 Three findings bear on what is built. For R5, the D-arrival sweep of
 canary_dff_1 alone runs in CI in ngspice on its extraction and in Icarus on
 its Verilog model, and their thresholds agree within 10% of t_dly. For R12,
 errcol4_1 is 10 sites wide against its budget of 12, errhold_lat_1 16
-against 20 and canary_dff_1 55 against 50, as the LEF SIZE that the lef
+against 20 and canary_dff_1 50 against 50, as the LEF SIZE that the lef
 check holds to the layout gives them. For R8, the three cells took
-24.3 CPU-minutes of characterisation in that run, of which canary_dff_1
-took 19.0 in six processes (a delay and a constraint family at each
+20.9 CPU-minutes of characterisation in that run, of which canary_dff_1
+took 16.3 in six processes (a delay and a constraint family at each
 corner). Its constraint processes took 13 to 15 transients each. The other six
 cells are not built, so the cost of the whole library is an estimate that
 takes each flip-flop at the measured cost of canary_dff_1.
@@ -261,19 +262,19 @@ takes each flip-flop at the measured cost of canary_dff_1.
      - CPU-minutes for three corners
      - Source
    * - errcol4_1, errhold_lat_1
-     - 5.3
+     - 4.6
      - measured
    * - canary_dff_1
-     - 19.0
+     - 16.3
      - measured
    * - dlyel_1, ckdly_1
      - 1.6
      - estimate
    * - four more flip-flops (canary_dff_2, the soft-edge canaries, softedge_dff_1)
-     - 76
+     - 65
      - estimate
    * - all nine cells
-     - 102
+     - 87
      - estimate, over the cap of 45
 
 The overrun is listed in signoff/pending as ``ci:characterisation``.

@@ -13,21 +13,20 @@ The cells drawn so far are listed below with their width and area beside the
 kit cell of the same function. Every cell is 2.72 um high on the 0.46 um
 unithd site, with met1 rails, li1 pins and no taps. The widths are the LEF
 SIZE and the areas the figure CELL.area_um2, both from `bash .ci/run` at
-commit ec97453, in which signoff's drc, abutment, lvs, pex, lef and original
+commit 55dcad1, in which signoff's drc, abutment, lvs, pex, lef and original
 checks passed for the three cells.
 
 | Cell | Function | Pins | Width (sites) | Budget (sites) | Area (um2) | Kit cell (um2) |
 |---|---|---|---|---|---|---|
 | errcol4_1 | X = A or B or C or D, two NOR2 into a NAND2 | A B C D X | 10 | 12 | 12.51 | or4_1, 7.51 |
 | errhold_lat_1 | Q = D while GATE is high, held while GATE is low | D GATE Q | 16 | 20 | 20.02 | dlxtp_1, 15.01 |
-| canary_dff_1 | Q = D at CLK rise, ERR_PRE high for a D that the shadow latch misses | CLK D ERR_PRE Q | 55 | 50 | 68.82 | dfxtp_1, 20.02; assembly with dlxtp_1, xor2_1 and dlygate4sd3_1, 53.80 |
+| canary_dff_1 | Q = D at CLK rise, ERR_PRE high for a D that the shadow latch misses | CLK D ERR_PRE Q | 50 | 50 | 62.56 | dfxtp_1, 20.02; assembly with dlxtp_1, xor2_1 and dlygate4sd3_1, 53.80 |
 
 errhold_lat_1 is a gated latch of four NAND2 gates with an output inverter.
 canary_dff_1 is the conventional canary: a master-slave flip-flop of
 transmission gates and clocked inverters, a shadow latch behind a delay
 element of two stacked inverters and a plain one, and an AOI22 comparator
-of the master and shadow latches with an inverter to ERR_PRE. It is five
-sites over its width budget, which signoff/pending lists. The cells are
+of the master and shadow latches with an inverter to ERR_PRE. The cells are
 characterised at the three corners of the block, and their datasheets are
 in doc/cells.
 
