@@ -32,7 +32,7 @@ MODELS  := $(CELLS:%=$(BUILD)/verilog/%.v)
 TYPICAL := $(BUILD)/lib/canary_tt_025C_1v80.lib
 
 .PHONY: all cells lef extract char char-schematic lib verilog views datasheets \
-        arrival signoff test ci pending kit clean
+        arrival shadow benches signoff test ci pending kit clean
 
 all: cells lef views
 
@@ -138,8 +138,22 @@ RANGE_tt_025C_1v80 := 700 -50 5 1000
 RANGE_ss_100C_1v60 := 900 -50 5 1000
 RANGE_ff_n40C_1v95 := 700 -50 5 1000
 
+# The shadow latch with the delay element's last stage, apart from the rest
+# of the cell, for the hand check of pre_edge at the typical corner
+SHADOW := $(BUILD)/pre/tt_025C_1v80/shadow.txt
+
 arrival: $(BUILD)/extracted/canary_dff_1.spice
 	$(MAKE) --no-print-directory -j$(NPROC) $(ARRIVAL)
+
+shadow: $(SHADOW)
+
+benches: $(BUILD)/extracted/canary_dff_1.spice
+	$(MAKE) --no-print-directory -j$(NPROC) $(ARRIVAL) $(SHADOW)
+
+$(SHADOW): $(BUILD)/extracted/canary_dff_1.spice benches/pre/shadow.tcl $(CHAR)
+	@mkdir -p $(@D)
+	tclsh benches/pre/shadow.tcl tt_025C_1v80 $< $(@D) > $@.part
+	mv $@.part $@
 
 $(BUILD)/arrival/%/canary_dff_1.table: $(BUILD)/extracted/canary_dff_1.spice benches/arrival/ngspice.tcl $(CHAR)
 	tclsh benches/arrival/ngspice.tcl canary_dff_1 $* $< $(@D) $(RANGE_$*)
@@ -167,7 +181,7 @@ ci: kit
 	$(STEP) char     $(MAKE) char
 	$(STEP) views    $(MAKE) lib verilog
 	$(STEP) signoff  signoff run signoff/cells.toml
-	$(STEP) arrival  $(MAKE) arrival
+	$(STEP) benches  $(MAKE) benches
 	$(STEP) pytest   python3 -m pytest -q tests
 	@$(STEP) total
 	@$(MAKE) --no-print-directory pending
