@@ -13,6 +13,8 @@ STEP    := .ci/step
 
 GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLIST := $(CELLS:%=$(BUILD)/extracted/%.spice)
+KIT_FF  := sky130_fd_sc_hd__dfxtp_1
+KIT_NET := $(BUILD)/extracted/$(KIT_FF).spice
 
 # Cells with setup and hold take a constraint family. A flip-flop joins it
 # once it is in CELLS; until its layout exists, char-schematic
@@ -62,10 +64,14 @@ lef: cells
 	@mkdir -p lef
 	for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef lef/$$cell.lef; done
 
-extract: $(NETLIST)
+extract: $(NETLIST) $(KIT_NET)
 
 $(NETLIST) &: $(GDS)
 	signoff extract signoff/cells.toml
+
+# the kit's flip-flop, beside the canary in the pre bench
+$(KIT_NET):
+	signoff extract signoff/cells.toml $(KIT_FF)
 
 #------------------------------------------------------------------------------
 # Characterisation and views

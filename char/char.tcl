@@ -578,7 +578,12 @@ proc char::prediction_copy {id name cell ports loads kind dir times vdd} {
     set old     [expr {$dir eq "rise" ? 0 : 1}]
     set new     [expr {1 - $old}]
     set node    [string tolower "n_${id}_[dict get $prediction out]"]
-    set flag    [string tolower "n_${id}_[dict get $prediction flag]"]
+    set flag    ""
+    if {[dict exists $prediction flag]} {
+        set flag [string tolower "n_${id}_[dict get $prediction flag]"]
+    } elseif {$kind ne "capture"} {
+        error "$name has no flag output for a $kind copy"
+    }
     set trigger [string tolower "n_${id}_$related"]
     set drive   [dict create \
                     $related [char::clock_wave 0 [dict get $times clock] $fall $lookup_slew $vdd] \
@@ -588,7 +593,9 @@ proc char::prediction_copy {id name cell ports loads kind dir times vdd} {
     lappend lines {*}[char::start $id $cell [dict create store [list $old $old]] \
                           [dict create $pin $old $related 0] $vdd]
     lappend lines ".meas tran a_$id find v($node) at=${fall}n"
-    lappend lines ".meas tran e_$id find v($flag) at=${fall}n"
+    if {$flag ne ""} {
+        lappend lines ".meas tran e_$id find v($flag) at=${fall}n"
+    }
     if {$kind eq "clk_to_err_pre"} {
         lappend lines ".meas tran c_$id trig v($trigger) val=$half rise=1 targ v($flag) val=$half rise=1"
     }
@@ -649,6 +656,18 @@ proc char::release {entry x times vdd} {
                  [char::alter_data $entry $x $times $vdd]]
 }
 
+# Clock edges of a constraint deck: the slowest data ramp fits between a
+# distant D and the rising edge, and again before the falling edge (ns).
+proc char::constraint_times {corner} {
+    variable data_slews
+    set reach $search::reach
+    set ramp  [expr {[lindex $data_slews end] / 0.6}]
+    set clock [expr {$reach + $ramp + 0.1}]
+    set fall  [expr {$clock + $reach + $ramp}]
+    set stop  [expr {$fall + [dict get $corner hold_settle]}]
+    return [dict create clock $clock fall $fall stop $stop]
+}
+
 proc char::constraint_family {name cell corner netlist rundir} {
     variable clock_slews
     variable data_slews
@@ -656,12 +675,8 @@ proc char::constraint_family {name cell corner netlist rundir} {
     variable lookup_slew
 
     set vdd   [dict get $corner vdd]
-    set reach $search::reach
-    set ramp  [expr {[lindex $data_slews end] / 0.6}]
-    set clock [expr {$reach + $ramp + 0.1}]
-    set fall  [expr {$clock + $reach + $ramp}]
-    set stop  [expr {$fall + [dict get $corner hold_settle]}]
-    set times [dict create clock $clock fall $fall stop $stop]
+    set times [char::constraint_times $corner]
+    set stop  [dict get $times stop]
     set ports [deck::ports $netlist $name]
     set loads [char::loads $cell $constraint_load]
     char::check_nets $cell $netlist
