@@ -177,7 +177,7 @@ proc pre::figures {prefix result names} {
                 error "$prefix has no $name of a $dir of D"
             }
             set value [dict get $result $dir $name]
-            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                 error "$prefix $name of a $dir of D is \"$value\", which is no number"
             }
             dict set values $dir $name [expr {$value * 1000.0}]
@@ -215,8 +215,11 @@ proc pre::main {argv} {
     set summary [list]
     set figures [list]
     foreach {name prefix names} $cells {
-        set cell [expr {$name eq "canary_dff_1" ? [char::load_cell $name] : [dict get $char::cells $name]}]
-        set result [pre::session $name $cell [dict get $netlists $name] $corner $::env(SIGNOFF_DIR)]
+        if {![dict exists $char::cells $name]} {
+            char::load_cell $name
+        }
+        set result [pre::session $name [dict get $char::cells $name] [dict get $netlists $name] \
+                        $corner $::env(SIGNOFF_DIR)]
         lappend summary [format "%s %s: %d transients, %.1f CPU-s" $name [dict get $corner name] \
                              [dict get $result transients] [dict get $result cpu]]
         lappend figures {*}[pre::figures $prefix $result $names]

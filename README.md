@@ -96,7 +96,26 @@ or not built yet.
 signoff/cells.limits.toml and signoff/adder.limits.toml are the locked part
 of the specification and are copied unchanged from the lock.
 
-## 4 Characterisation
+## 4 Benches
+
+The pre bench measures the prediction lead of canary_dff_1 beside the kit's
+sky130_fd_sc_hd__dfxtp_1, whose netlist `make extract` writes into
+build/extracted with `signoff extract`. It is the [[bench]] named pre in
+signoff/cells.toml, which signoff runs once for each corner. Each run starts
+one ngspice session for each of the two cells, in which the characteriser's
+setup, hold and prediction copies are searched to 1 ps at 0.05 ns on CLK
+and D and 5 fF on Q and ERR_PRE. For each D edge the bench prints clk_q with
+D settled 1 ns before the edge, setup at 10% growth of clk_q, hold and
+capture in ps, and for the canary also pre_edge and PRE, which is pre_edge
+less setup. `signoff sim signoff/cells.toml pre --corner tt_025C_1v80` runs
+one corner and prints the figures with the CPU time of each session.
+`signoff run signoff/cells.toml` (or `make signoff`) holds PRE to the
+specification's rows at every corner and leaves the bench's output in
+build/signoff/cells/spec/pre/CORNER/command.log, which tests/test_pre.py
+compares with the kit's Liberty tables and with the committed Liberty files
+of the canary.
+
+## 5 Characterisation
 
 The characteriser in char/ is Tcl that writes ngspice decks and reads their
 measurements. It simulates the netlist that `signoff extract` writes, with
@@ -170,14 +189,14 @@ max_capacitance is the largest characterised load, 0.06 pF, unless the
 slowest output slew of any arc reaches the 1.5 ns max_transition inside the
 table, in which case it is the load at which it does.
 
-## 5 Tools
+## 6 Tools
 
 Magic, Netgen, ngspice, KLayout, Icarus Verilog and `signoff` must be on
 PATH. `.ci/run` installs make, python3-venv and tcl from Debian, and pytest
 and liberty-parser from PyPI into build/venv. The tests read the Liberty
 files with liberty-parser rather than with the characteriser's own reader.
 
-## 6 Layout
+## 7 Layout
 
 The folders of the repository are listed below.
 
@@ -187,6 +206,6 @@ The folders of the repository are listed below.
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views, rebuilt by `make` |
 | char/ | characteriser, its cell descriptions in char/cells, the Liberty, Verilog and datasheet writers, templates in char/templates |
 | signoff/ | configurations, locked limits, pending |
-| benches/ | benches of the studies; benches/arrival holds the Icarus side of the D-arrival sweep and the threshold extraction shared with ngspice |
+| benches/ | benches of the studies; benches/arrival holds the Icarus side of the D-arrival sweep and the threshold extraction shared with ngspice, benches/pre the prediction lead bench and its description of dfxtp_1 |
 | tests/ | pytest tests, tests/cases (inputs written here) |
 | doc/ | datasheets in doc/cells, design review table |
