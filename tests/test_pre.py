@@ -44,13 +44,13 @@ def kit_netlist(tmp_path):
     return path
 
 
-def environment(tmp_path, netlist=CANARY, corner="tt_025C_1v80", vdd="1.8", path=None):
+def environment(tmp_path, netlist=CANARY, path=None):
     header = tmp_path / "header.spice"
     header.write_text("* empty model header\n")
     run = tmp_path / "run"
     run.mkdir(exist_ok=True)
     env = dict(os.environ,
-               SIGNOFF_CORNER=corner, SIGNOFF_PROCESS=corner[:2], SIGNOFF_VDD=vdd,
+               SIGNOFF_CORNER="tt_025C_1v80", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.8",
                SIGNOFF_TEMP="25", SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                SIGNOFF_DIR=str(run))
     if path is not None:
@@ -414,7 +414,7 @@ def fake_ngspice(tmp_path):
     return folder
 
 
-def bench(tmp_path, env, *argv):
+def bench(env, *argv):
     return subprocess.run(["tclsh", str(BENCH), *argv], capture_output=True, text=True,
                           timeout=120, env=env, cwd=ROOT)
 
@@ -429,7 +429,7 @@ def bench(tmp_path, env, *argv):
 def test_a_failed_simulation_fails_the_bench(tmp_path, mode, message):
     env = environment(tmp_path, path=fake_ngspice(tmp_path))
     env["FAKE_NGSPICE"] = mode
-    result = bench(tmp_path, env, str(kit_netlist(tmp_path)))
+    result = bench(env, str(kit_netlist(tmp_path)))
     assert result.returncode != 0
     assert message in result.stderr
     assert figures(result.stdout) == {}
@@ -437,7 +437,7 @@ def test_a_failed_simulation_fails_the_bench(tmp_path, mode, message):
 
 def test_ngspice_without_models_fails_the_bench(tmp_path):
     # the header is empty, so the kit's devices are unknown to ngspice
-    result = bench(tmp_path, environment(tmp_path), str(kit_netlist(tmp_path)))
+    result = bench(environment(tmp_path), str(kit_netlist(tmp_path)))
     assert result.returncode != 0
     assert "ngspice: Error: unknown subckt" in result.stderr
     assert figures(result.stdout) == {}
@@ -448,7 +448,7 @@ def test_a_missing_netlist_fails_the_bench(tmp_path, which):
     missing = tmp_path / "none.spice"
     canary = missing if which == "canary" else CANARY
     kit = missing if which == "kit" else kit_netlist(tmp_path)
-    result = bench(tmp_path, environment(tmp_path, netlist=canary), str(kit))
+    result = bench(environment(tmp_path, netlist=canary), str(kit))
     assert result.returncode != 0
     assert f"no netlist {missing}" in result.stderr
     assert figures(result.stdout) == {}
@@ -461,13 +461,13 @@ def test_a_missing_netlist_fails_the_bench(tmp_path, which):
 ])
 def test_a_bad_corner_fails_the_bench(tmp_path, change, message):
     env = {**environment(tmp_path), **change}
-    result = bench(tmp_path, env, str(kit_netlist(tmp_path)))
+    result = bench(env, str(kit_netlist(tmp_path)))
     assert result.returncode != 0
     assert message in result.stderr
 
 
 def test_the_kit_netlist_is_the_one_argument(tmp_path):
-    result = bench(tmp_path, environment(tmp_path))
+    result = bench(environment(tmp_path))
     assert result.returncode != 0
     assert "usage: tclsh benches/pre/pre.tcl KIT_NETLIST" in result.stderr
 
@@ -515,7 +515,7 @@ def timing(cell, pin, kind):
     for group in cell.get_group("pin", pin).get_groups("timing"):
         if str(group["timing_type"]).strip('"') == kind:
             return group
-    raise AssertionError(f"{KIT} has no {kind} timing on {pin}")
+    raise AssertionError(f"no {kind} timing on pin {pin}")
 
 
 # The kit's Liberty file puts violation_delay_degrade_pct : 10 on the
@@ -561,7 +561,9 @@ def test_dfxtp_1_matches_the_kit_liberty_at_tt():
 
 
 # The characteriser's constraint family found the committed Liberty figures
-# of canary_dff_1 in a run of its own, at the same slews and load.
+# of canary_dff_1 in a run of its own, at the same slews and load. Both
+# searches stop within 1 ps, and the decks differ in their other copies,
+# so thresholds may differ by up to 3 ps.
 @pytest.mark.parametrize("corner", CORNERS)
 def test_canary_figures_match_its_liberty(corner):
     found = run_figures(corner)
