@@ -51,8 +51,11 @@ below. Section numbers in the fix column refer to the architecture.
        (Section 4).
      - The short_dlyel fault, which must fail spec:canary_dff_1_pre_rise
        and spec:canary_dff_1_pre_fall, and a calculation of pre_edge minus
-       t_dly against the shadow latch setup at tt_025C_1v80. Not built yet.
-       Listed in signoff/pending as ``review:R1``.
+       t_dly against the shadow latch setup at tt_025C_1v80. The fault's
+       patch (tests/faults/short_dlyel.patch) and its two entries in
+       signoff/cells.toml are written. The pre bench that must fail on
+       them and the calculation are not built yet. Listed in
+       signoff/pending as ``review:R1``.
    * - R2
      - A D-to-ERR_PRE arc in Liberty turns every long carry path into a
        half-cycle path into errhold_lat_1. At ss_100C_1v60 the arrival is
