@@ -183,3 +183,25 @@ def test_figures_file_is_read_by_name(tmp_path):
         hand.read_figures(path, ["element_rise_ps"])
     with pytest.raises(hand.FigureError, match="no figures file"):
         hand.read_figures(tmp_path / "none.txt", ["element_rise_ps"])
+
+
+#------------------------------------------------------------------------------
+# Hand check of the extracted canary at tt_025C_1v80
+#------------------------------------------------------------------------------
+
+SHADOW = ROOT / "build" / "pre" / "tt_025C_1v80" / "shadow.txt"
+PRE    = ROOT / "build" / "signoff" / "cells" / "spec" / "pre" / "tt_025C_1v80" / "command.log"
+
+
+# The Liberty attribute t_dly is pre_edge less capture, so pre_edge less
+# t_dly would give back the capture. The delay of the first two stages
+# comes from the separate run of the whole cell instead (`make shadow`).
+def test_pre_edge_is_the_sum_of_the_shadow_path_parts():
+    names = [f"{part}_{edge}_ps" for part in ("element", "stage_setup") for edge in hand.EDGES]
+    parts = hand.read_figures(SHADOW, names)
+    pre = hand.read_figures(PRE, [f"canary_dff_1_pre_edge_{edge}_ps" for edge in hand.EDGES])
+    problems = hand.disagreements(
+        {edge: pre[f"canary_dff_1_pre_edge_{edge}_ps"] for edge in hand.EDGES},
+        {edge: parts[f"element_{edge}_ps"] for edge in hand.EDGES},
+        {edge: parts[f"stage_setup_{edge}_ps"] for edge in hand.EDGES})
+    assert problems == []
