@@ -49,13 +49,16 @@ below. Section numbers in the fix column refer to the architecture.
      - The XOR compares the master latch with the shadow latch (Section
        3.3). pre_edge is the level of ERR_PRE at the falling edge of CLK
        (Section 4).
-     - The short_dlyel fault, which must fail spec:canary_dff_1_pre_rise
-       and spec:canary_dff_1_pre_fall, and a calculation of pre_edge minus
-       t_dly against the shadow latch setup at tt_025C_1v80. The fault's
-       patch (tests/faults/short_dlyel.patch) and its two entries in
-       signoff/cells.toml are written. The pre bench that must fail on
-       them and the calculation are not built yet. Listed in
-       signoff/pending as ``review:R1``.
+     - The short_dlyel fault (tests/faults/short_dlyel.patch), whose two
+       entries in signoff/cells.toml must fail
+       spec:canary_dff_1_pre_rise and spec:canary_dff_1_pre_fall in
+       signoff's faults check, and a calculation of pre_edge against the
+       shadow path taken apart at tt_025C_1v80 (``make shadow`` and
+       tests/test_shadow.py). The Liberty attribute t_dly is pre_edge less
+       capture, so the calculation takes the delay from D to the last
+       delay stage's input from a run of the whole cell, and the setup of
+       the last stage and the shadow latch from a run of those alone. Both
+       run in CI.
    * - R2
      - A D-to-ERR_PRE arc in Liberty turns every long carry path into a
        half-cycle path into errhold_lat_1. At ss_100C_1v60 the arrival is
@@ -193,12 +196,14 @@ below. Section numbers in the fix column refer to the architecture.
        secanary_dff_1 is not drawn yet, and its part is listed as
        ``review:R12``.
 
-3 Finding of a second review of the plan
-========================================
+3 Findings of the later reviews of the plan
+===========================================
 
 A second review of the plan recomputed the cost of the slice simulations
-against the CI budget. Its finding is listed in the table below. The fix is
-part of the margin bench, and it is not built yet because no slice exists.
+against the CI budget (S1). Its fix changed the plan, which a third review
+then read against the requirements alone (S2 to S5). The findings are
+listed in the table below. Every fix is part of the slice benches or the
+margin bench, and none is built yet because no slice exists.
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +230,58 @@ part of the margin bench, and it is not built yet because no slice exists.
      - The timed slice, and the CPU time of step 5 that CI prints against
        its share of 34 CPU-minutes. Not built yet. Listed in
        signoff/pending as ``review:S1``.
+   * - S2
+     - The reduced slice two replaced the S[0] canary by a capacitor, but
+       S[0] launches the stage-2 carry chain. Driven by an ideal source it
+       loses the canary's clock-to-Q (0.28 to 0.33 ns, about 5% of the
+       sweep period), which moves the stage-2 crossings by about three
+       grid steps, and the hop-against-window guard still passes.
+     - high
+     - A reduced slice keeps whole every register that launches a
+       transition in its vectors, and ``make sweep`` fails when a
+       reduced-slice crossing differs from the full slice's by more than
+       one grid step (Section 8.4).
+     - The comparison of reduced and full crossings in ``make sweep``,
+       and a test case whose launch register is replaced by a source,
+       which must move the crossing. They come with the slices and the
+       margin bench. Not built yet. Listed in signoff/pending as
+       ``review:S2``.
+   * - S3
+     - The step-5 estimate used slice sizes without the sum gates and
+       launch registers, and the tt period at ss. Recomputed from the
+       plan's cost law it came to 54 to 68 CPU-minutes against 34.
+     - high
+     - Sum gates and captures below the top k become capacitors, inputs
+       held still are tied, transients start from ``.ic`` and last 1.5
+       periods, the ss period is doubled in the estimate, and the table is
+       replaced by one measured transient of each slice (Section 11).
+     - The CPU time of each study that CI prints, and the measured
+       transient of each slice against the table. They come with the
+       slices. Not built yet. Listed in signoff/pending as
+       ``review:S3``.
+   * - S4
+     - The false-prediction check was priced on slice one, which holds 16
+       of the 48 canaries. The C-copy and Y canaries sit on other clock
+       branches, and a soft-edge canary's ERR_PRE can pulse for about t_ck
+       at a falling edge, so 16 canaries say nothing of the other 32.
+     - medium
+     - A slice named short holds all 48 canaries with their clock
+       branches, the OR tree and errhold_lat_1 (Sections 8.4 and 9.4).
+     - ``margin.false_predictions`` on the short slice at 1.80 V and
+       1.30 V. It comes with the short slice and the margin bench. Not
+       built yet. Listed in signoff/pending as ``review:S4``.
+   * - S5
+     - In this adder two critical stages in a row do not chain. The
+       stage-2 critical path starts at S[0], about 14 hops before S[15]
+       settles, so borrowing on S[15] shortens no stage-2 path and slice
+       two only ORs two independent results.
+     - medium
+     - The margin report says so, and a borrow chain bench puts two
+       canaries in a row where the first one's borrowed time is taken from
+       the second (Sections 9.4 and 9.7).
+     - The chain bench, reported beside the margin figures. It comes with
+       secanary_dff_1 and the margin bench. Not built yet. Listed in
+       signoff/pending as ``review:S5`` and ``study:chain``.
 
 4 Coverage at this stage
 ========================
