@@ -48,9 +48,9 @@ command, which runs what CI runs:
     make ci
 
 It rebuilds the cells from source, extracts and characterises them, writes
-the Liberty and Verilog views under build/, runs the sign-off and the
-D-arrival sweep of canary_dff_1, runs the project's own tests and prints
-signoff/pending. The sign-off holds the
+the Liberty and Verilog views under build/, runs the sign-off with the pre
+bench and the faults, then the D-arrival sweep and the shadow-path runs of
+canary_dff_1, runs the project's own tests and prints signoff/pending. The sign-off holds the
 committed LEF, Liberty and Verilog files equal to the ones just rebuilt.
 
 After a change to lib/, the datasheets are written again from the committed
