@@ -339,7 +339,12 @@ takes each flip-flop at the measured cost of canary_dff_1.
 
 The overrun is listed in signoff/pending as ``ci:characterisation``.
 
-The benches of the studies, the block and the fault patches do not exist
-yet, so no other finding has a covering test. Each test is added with the
-part that it guards, and its row in signoff/pending is removed once that
-test runs in CI and passes.
+R1 is covered by the pre bench. In ``bash .ci/run`` on a clean clone at
+commit fb7a4b5, signoff's spec check passed canary_dff_1_pre_rise and
+canary_dff_1_pre_fall at the three corners, its faults check caught both
+short_dlyel entries, with PRE of the patched copy between -107.0 and
+-17.2 ps, and the hand check of pre_edge in tests/test_shadow.py passed
+(doc/studies/pre.rst gives the figures). The benches of the other studies
+and the block do not exist yet, so no other finding has a covering test.
+Each test is added with the part that it guards, and its row in
+signoff/pending is removed once that test runs in CI and passes.
