@@ -1207,7 +1207,8 @@ def list_tables(content):
 
 
 def test_canary_sheet_timing_is_ours_beside_the_kit(canary_sheet):
-    pins, timing, prediction, areas, forms = list_tables(canary_sheet)
+    pins, timing, prediction, lead, areas, forms = list_tables(canary_sheet)
+    assert lead[0] == ["Corner", "PRE, rising D", "PRE, falling D"]
     assert forms[0] == ["Form of ERR_PRE", "liberty", "logic", "arcs"]
     assert timing[0] == ["Figure", "Unit", "Corner", "canary_dff_1", "sky130_fd_sc_hd__dfxtp_1"]
 
@@ -1247,7 +1248,7 @@ def test_canary_sheet_prediction_takes_each_corner(canary_sheet):
 
 
 def test_canary_sheet_area_beside_the_kit(canary_sheet):
-    areas = list_tables(canary_sheet)[3]
+    areas = list_tables(canary_sheet)[4]
     kit_area = float(kit_cell("tt_025C_1v80", "sky130_fd_sc_hd__dfxtp_1")["area"])
     total = sum(float(kit_cell("tt_025C_1v80", name)["area"]) for name in ASSEMBLY)
     assert f"{kit_area:.2f}" == "20.02" and f"{total:.1f}" == "53.8"
