@@ -728,9 +728,38 @@ proc char::constraint_family {name cell corner netlist rundir} {
     set deck [file join $rundir constraint.sp]
     deck::write $deck $lines
 
-    # Every copy passes first with a distant D, which gives setup the delay
-    # that it may grow from; then every open search steps in one transient.
     set sim [ngspice::open $deck]
+    set searches [char::start_searches sim $searches $stop $vdd]
+    lassign [char::run_searches sim $searches $followers $times $stop $vdd [dict exists $cell ff]] \
+        searches followers
+    set transients [dict get $sim transients]
+    set cpu [ngspice::close sim]
+
+    set result  [dict create cell $name family constraint transients $transients cpu $cpu]
+    set figures [dict create]
+    foreach entry $searches {
+        set value [search::result [dict get $entry search]]
+        if {[dict get $entry kind] in {capture pre_edge}} {
+            dict set figures [dict get $entry kind] [dict get $entry dir] $value
+            continue
+        }
+        set key [list [dict get $entry pin] [dict get $entry related] [dict get $entry kind] [dict get $entry dir]]
+        dict set result constraints $key [dict get $entry ci] [dict get $entry di] $value
+    }
+    foreach entry $followers {
+        dict set figures clk_to_err_pre [dict get $entry dir] [dict get $entry value]
+    }
+    if {[dict exists $cell prediction]} {
+        dict set result prediction $figures
+        dict set result attributes [char::prediction_figures $figures]
+    }
+    return $result
+}
+
+# Every copy passes first with a distant D, which gives setup the delay
+# that it may grow from, and each search starts from that point.
+proc char::start_searches {simvar searches stop vdd} {
+    upvar 1 $simvar sim
     set measures [char::transient sim $searches $stop]
     set next [list]
     foreach entry $searches {
@@ -742,12 +771,15 @@ proc char::constraint_family {name cell corner netlist rundir} {
         dict set entry search [search::start 0.0 $f]
         lappend next $entry
     }
-    set searches $next
+    return $next
+}
 
-    # A flip-flop copy is held still once its search has ended, and a CLK
-    # to ERR_PRE copy until its D arrival is known, so that its edges no
-    # longer shorten the time steps of the copies still searching.
-    set quiet [dict exists $cell ff]
+# Every open search steps in one transient until all have ended. With
+# quiet set, a flip-flop copy is held still once its search has ended, and
+# a CLK to ERR_PRE copy until its D arrival is known, so that its edges no
+# longer shorten the time steps of the copies still searching.
+proc char::run_searches {simvar searches followers times stop vdd quiet} {
+    upvar 1 $simvar sim
     while {1} {
         set commands [list]
         set still    [list]
@@ -800,28 +832,7 @@ proc char::constraint_family {name cell corner netlist rundir} {
         }
         set followers $next
     }
-    set transients [dict get $sim transients]
-    set cpu [ngspice::close sim]
-
-    set result  [dict create cell $name family constraint transients $transients cpu $cpu]
-    set figures [dict create]
-    foreach entry $searches {
-        set value [search::result [dict get $entry search]]
-        if {[dict get $entry kind] in {capture pre_edge}} {
-            dict set figures [dict get $entry kind] [dict get $entry dir] $value
-            continue
-        }
-        set key [list [dict get $entry pin] [dict get $entry related] [dict get $entry kind] [dict get $entry dir]]
-        dict set result constraints $key [dict get $entry ci] [dict get $entry di] $value
-    }
-    foreach entry $followers {
-        dict set figures clk_to_err_pre [dict get $entry dir] [dict get $entry value]
-    }
-    if {[dict exists $cell prediction]} {
-        dict set result prediction $figures
-        dict set result attributes [char::prediction_figures $figures]
-    }
-    return $result
+    return [list $searches $followers]
 }
 
 # the setup search that a CLK to ERR_PRE copy takes its D arrival from

@@ -104,50 +104,11 @@ proc pre::session {name cell netlist corner rundir} {
     set deck [file join $rundir $name.sp]
     deck::write $deck [concat [pre::header "$name [dict get $corner name] prediction lead" $netlist $vdd] $lines]
 
-    # distant D
-    set sim [ngspice::open $deck]
-    set measures [char::transient sim $searches $stop]
-    set next [list]
-    foreach entry $searches {
-        if {[dict get $entry kind] eq "setup" || [dict exists $entry extreme]} {
-            dict set entry reference [char::measure $measures m_[dict get $entry id]]
-        }
-        dict set entry search [search::start 0.0 [char::criterion $entry $measures $vdd]]
-        lappend next $entry
-    }
-    set searches $next
-
     # Copies whose search has ended are held still, so that the others
     # take longer time steps.
-    while {1} {
-        set commands [list]
-        set still    [list]
-        set next     [list]
-        foreach entry $searches {
-            set search [dict get $entry search]
-            if {![search::done $search]} {
-                lappend commands [char::alter_data $entry [dict get $search x] $times $vdd]
-            } elseif {![dict exists $entry still]} {
-                lappend still {*}[char::still $entry $times $vdd]
-                dict set entry still 1
-            }
-            lappend next $entry
-        }
-        set searches $next
-        if {[llength $commands] == 0} break
-
-        ngspice::errors [ngspice::command sim [join [concat $commands $still] \n]]
-        set measures [char::transient sim $searches $stop]
-        set next [list]
-        foreach entry $searches {
-            set search [dict get $entry search]
-            if {![search::done $search]} {
-                dict set entry search [search::step $search [char::criterion $entry $measures $vdd]]
-            }
-            lappend next $entry
-        }
-        set searches $next
-    }
+    set sim [ngspice::open $deck]
+    set searches [char::start_searches sim $searches $stop $vdd]
+    set searches [lindex [char::run_searches sim $searches {} $times $stop $vdd 1] 0]
     set transients [dict get $sim transients]
     set cpu [ngspice::close sim]
 

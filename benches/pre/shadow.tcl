@@ -75,8 +75,8 @@ proc shadow::cut {netlist cell path} {
 #------------------------------------------------------------------------------
 
 # D to d2 of the whole cell with CLK low, so that the shadow is open and
-# the delay element is loaded as in use. d2 follows D. Returns the delay,
-# the 20% to 80% time and the shape of d2 for each D edge (ns).
+# the delay element is loaded as in use. d2 follows D. Returns the delay
+# and the shape of d2 for each D edge (ns).
 proc shadow::element {corner netlist outdir} {
     variable slew
     variable load
@@ -87,11 +87,8 @@ proc shadow::element {corner netlist outdir} {
     set lines [deck::header "canary_dff_1 delay element" $corner $netlist]
     lappend lines {*}[deck::copy 1 canary_dff_1 $ports [dict create CLK 0 D $data] \
                           [dict create Q $load ERR_PRE $load] $vdd]
-    foreach {dir from to} {rise 0.2 0.8 fall 0.8 0.2} {
-        lappend lines \
-            ".meas tran t_$dir trig v(n_1_d) val=$half $dir=1 targ v(x1.d2) val=$half $dir=1" \
-            ".meas tran s_$dir trig v(x1.d2) val=[expr {$from * $vdd}] $dir=1\
-                                targ v(x1.d2) val=[expr {$to * $vdd}] $dir=1"
+    foreach dir {rise fall} {
+        lappend lines ".meas tran t_$dir trig v(n_1_d) val=$half $dir=1 targ v(x1.d2) val=$half $dir=1"
     }
     set path [file join $outdir element.sp]
     deck::write $path $lines
@@ -102,15 +99,12 @@ proc shadow::element {corner netlist outdir} {
     set cpu [ngspice::close sim]
     set figures [dict create]
     foreach {dir start} {rise 1.0 fall 3.0} {
-        foreach name [list t_$dir s_$dir] {
-            if {![dict exists $results $name]} {
-                error "no measure $name of the delay element"
-            }
+        if {![dict exists $results t_$dir]} {
+            error "no measure t_$dir of the delay element"
         }
         set delay [expr {[dict get $results t_$dir] * 1e9}]
         set middle [expr {$start + $slew / 1.2 + $delay}]
-        dict set figures $dir [list $delay [expr {[dict get $results s_$dir] * 1e9}] \
-                                    [shape $trace $middle]]
+        dict set figures $dir [list $delay [shape $trace $middle]]
     }
     return [list $figures $cpu]
 }
@@ -300,7 +294,7 @@ proc shadow::run {cornername netlist outdir} {
     cut $netlist canary_dff_1 $cutpath
     set shapes [dict create]
     foreach dir {rise fall} {
-        dict set shapes $dir [lindex [dict get $element $dir] 2]
+        dict set shapes $dir [lindex [dict get $element $dir] 1]
     }
     lassign [latch $corner $cutpath $outdir $shapes] setups rows transients cpu_latch
     set lines [list "edge arrival_ps captured"]
@@ -310,7 +304,6 @@ proc shadow::run {cornername netlist outdir} {
     deliver [file join $outdir latch.table] "[join $lines \n]\n"
     foreach dir {rise fall} {
         puts [format "element_%s_ps = %.1f" $dir [expr {[lindex [dict get $element $dir] 0] * 1000}]]
-        puts [format "element_slew_%s_ps = %.1f" $dir [expr {[lindex [dict get $element $dir] 1] * 1000}]]
         puts [format "stage_setup_%s_ps = %d" $dir [dict get $setups $dir]]
     }
     puts [format "shadow %s: %d transients, %.1f CPU-s" $cornername [expr {$transients + 1}] \

@@ -50,8 +50,9 @@ command, which runs what CI runs:
 It rebuilds the cells from source, extracts and characterises them, writes
 the Liberty and Verilog views under build/, runs the sign-off with the pre
 bench and the faults, then the D-arrival sweep and the shadow-path runs of
-canary_dff_1, runs the project's own tests and prints signoff/pending. The sign-off holds the
-committed LEF, Liberty and Verilog files equal to the ones just rebuilt.
+canary_dff_1, runs the project's own tests and prints signoff/pending. The
+sign-off holds the committed LEF, Liberty and Verilog files equal to the
+ones just rebuilt.
 
 After a change to lib/, the datasheets are written again from the committed
 Liberty files with `make datasheets`, which needs lib/ to be committed
@@ -80,8 +81,9 @@ compares the thresholds of each D edge in the Icarus sweep with those of the
 ngspice sweep in build/arrival/tt_025C_1v80/canary_dff_1.table, and fails
 where they differ by more than 10% of that edge's t_dly (`t_dly_rise` or
 `t_dly_fall` of the Liberty file). Two more tests read the ngspice sweep of
-each corner beside that corner's Liberty file. The first holds the five prediction attributes of the Liberty file to the sweep's
-thresholds and CLK to ERR_PRE, within one grid step. The second holds the
+each corner beside that corner's Liberty file. The first holds the five
+prediction attributes of the Liberty file to the sweep's thresholds and CLK
+to ERR_PRE, within one grid step. The second holds the
 Liberty setup of each D edge to the sweep's clock-to-Q: at most 10% growth
 at the setup and more, or no capture, 30% short of it.
 
@@ -216,5 +218,5 @@ The folders of the repository are listed below.
 | char/ | characteriser, its cell descriptions in char/cells, the Liberty, Verilog and datasheet writers, templates in char/templates |
 | signoff/ | configurations, locked limits, pending |
 | benches/ | benches of the studies; benches/arrival holds the Icarus side of the D-arrival sweep and the threshold extraction shared with ngspice, benches/pre the prediction lead bench and its description of dfxtp_1 |
-| tests/ | pytest tests, tests/cases (inputs written here) |
-| doc/ | datasheets in doc/cells, design review table |
+| tests/ | pytest tests, tests/cases (inputs written here), tests/faults (patches of the planted faults) |
+| doc/ | datasheets in doc/cells, study pages in doc/studies, design review table |
