@@ -500,11 +500,18 @@ proc char::position {values value} {
     error "$value is not on the grid $values"
 }
 
-proc char::clock_wave {active clock fall slew vdd} {
+# A flip-flop's clock runs one cycle first: cycle holds the middles of its
+# rising and falling edge.
+proc char::clock_wave {active clock fall slew vdd {cycle {}}} {
     set full [expr {$slew / 0.6}]
     set idle [char::level $active $vdd]
     set busy [char::level [expr {1 - $active}] $vdd]
-    set wave [list 0 $idle {*}[deck::edge [expr {$clock - $full / 2}] $slew $idle $busy]]
+    set wave [list 0 $idle]
+    foreach {rise drop} $cycle {
+        lappend wave {*}[deck::edge [expr {$rise - $full / 2}] $slew $idle $busy] \
+                     {*}[deck::edge [expr {$drop - $full / 2}] $slew $busy $idle]
+    }
+    lappend wave {*}[deck::edge [expr {$clock - $full / 2}] $slew $idle $busy]
     if {$fall ne ""} {
         lappend wave {*}[deck::edge [expr {$fall - $full / 2}] $slew $busy $idle]
     }
@@ -525,19 +532,24 @@ proc char::constraint_copy {id name cell ports loads kind dir clock_slew data_sl
     set want    [expr {$kind eq "setup" ? $new : $old}]
     set node    [string tolower "n_${id}_$out"]
     set data    [string tolower "n_${id}_$pin"]
-    set drive   [dict create $related [char::clock_wave $active $clock "" $clock_slew $vdd] \
-                    $pin [char::data_wave $kind $old $new $clock $data_slew $search::reach $vdd]]
+    set flipflop [dict exists $cell ff]
+    set cycle   [expr {$flipflop ? [char::cycle $times] : {}}]
+    set back    [expr {$flipflop && $kind eq "hold" ? [dict get $times back] : ""}]
+    set drive   [dict create $related [char::clock_wave $active $clock "" $clock_slew $vdd $cycle] \
+                    $pin [char::data_wave $kind $old $new $clock $data_slew $search::reach $vdd $back]]
     set entry   [dict create id $id pin $pin related $related kind $kind dir $dir \
-                    want $want old $old new $new slew $data_slew]
-    if {[dict exists $cell ff]} {
+                    want $want old $old new $new slew $data_slew back $back]
+    if {$flipflop} {
         dict set entry clockwave [dict get $drive $related]
     }
 
+    # The first cycle of a flip-flop captures the level that Q leaves at
+    # the measured edge, so a hold copy starts at the new level.
     set lines [deck::copy $id $name $ports $drive $loads $vdd]
-    if {[dict exists $cell ff]} {
-        set slave [expr {$kind eq "setup" ? $old : $new}]
-        lappend lines {*}[char::start $id $cell [dict create store [list $old $slave]] \
-                              [dict create $pin $old $related $active] $vdd]
+    if {$flipflop} {
+        set first [expr {$kind eq "setup" ? $old : $new}]
+        lappend lines {*}[char::start $id $cell [dict create store [list $first $first]] \
+                              [dict create $pin $first $related $active] $vdd]
     }
     lappend lines ".meas tran f_$id find v($node) at=[expr {$stop - 0.01}]n"
     if {![dict exists $cell ff]} {
@@ -556,10 +568,12 @@ proc char::constraint_copy {id name cell ports loads kind dir clock_slew data_sl
     set trigger [string tolower "n_${id}_$related"]
     set edge    [expr {$active ? "fall" : "rise"}]
     set moving  [expr {$kind eq "setup" ? [char::direction $old $new] : [char::direction $new $old]}]
-    lappend lines ".meas tran m_$id trig v($trigger) val=$half $edge=1 targ v($node) val=$half $moving=1"
+    set after   [dict get $times after]
+    lappend lines ".meas tran m_$id trig v($trigger) val=$half td=${after}n $edge=1\
+                               targ v($node) val=$half td=${after}n $moving=1"
     if {$kind eq "hold"} {
         set near [expr {($want ? 0.98 : 0.02) * $vdd}]
-        lappend lines ".meas tran r_$id when v($node)=$near $moving=1"
+        lappend lines ".meas tran r_$id when v($node)=$near td=${after}n $moving=1"
         dict set entry extreme [expr {$want ? "min" : "max"}]
         dict set entry node $node
     }
@@ -585,8 +599,10 @@ proc char::prediction_copy {id name cell ports loads kind dir times vdd} {
         error "$name has no flag output for a $kind copy"
     }
     set trigger [string tolower "n_${id}_$related"]
+    set after   [dict get $times after]
     set drive   [dict create \
-                    $related [char::clock_wave 0 [dict get $times clock] $fall $lookup_slew $vdd] \
+                    $related [char::clock_wave 0 [dict get $times clock] $fall $lookup_slew $vdd \
+                                  [char::cycle $times]] \
                     $pin [char::data_wave setup $old $new [dict get $times clock] $lookup_slew $search::reach $vdd]]
 
     set lines [deck::copy $id $name $ports $drive $loads $vdd]
@@ -597,10 +613,12 @@ proc char::prediction_copy {id name cell ports loads kind dir times vdd} {
         lappend lines ".meas tran e_$id find v($flag) at=${fall}n"
     }
     if {$kind eq "clk_to_err_pre"} {
-        lappend lines ".meas tran c_$id trig v($trigger) val=$half rise=1 targ v($flag) val=$half rise=1"
+        lappend lines ".meas tran c_$id trig v($trigger) val=$half td=${after}n rise=1\
+                                   targ v($flag) val=$half td=${after}n rise=1"
     }
     set entry [dict create id $id pin $pin related $related kind $kind dir $dir \
-                   want $new old $old new $new slew $lookup_slew clockwave [dict get $drive $related]]
+                   want $new old $old new $new slew $lookup_slew back {} \
+                   clockwave [dict get $drive $related]]
     return [list $lines $entry]
 }
 
@@ -631,7 +649,7 @@ proc char::alter {entry pin wave} {
 
 proc char::alter_data {entry x times vdd} {
     set wave [char::data_wave [dict get $entry kind] [dict get $entry old] [dict get $entry new] \
-                  [dict get $times clock] [dict get $entry slew] $x $vdd]
+                  [dict get $times clock] [dict get $entry slew] $x $vdd [dict get $entry back]]
     return [char::alter $entry [dict get $entry pin] $wave]
 }
 
@@ -640,7 +658,7 @@ proc char::alter_data {entry x times vdd} {
 proc char::still {entry times vdd} {
     set commands [list]
     set data [char::data_wave [dict get $entry kind] [dict get $entry old] [dict get $entry new] \
-                  [dict get $times clock] [dict get $entry slew] $search::reach $vdd]
+                  [dict get $times clock] [dict get $entry slew] $search::reach $vdd [dict get $entry back]]
     foreach {pin wave} [list [dict get $entry related] [dict get $entry clockwave] [dict get $entry pin] $data] {
         set flat [list]
         foreach {time level} $wave {
@@ -658,14 +676,42 @@ proc char::release {entry x times vdd} {
 
 # Clock edges of a constraint deck: the slowest data ramp fits between a
 # distant D and the rising edge, and again before the falling edge (ns).
-proc char::constraint_times {corner} {
+# With cycle set, a flip-flop's clock first rises at warm and falls at
+# cool, and a hold copy's D goes back to its old level in the middle of
+# that high phase. Measures start after the cycle.
+proc char::constraint_times {corner {cycle 0}} {
+    variable clock_slews
     variable data_slews
-    set reach $search::reach
-    set ramp  [expr {[lindex $data_slews end] / 0.6}]
-    set clock [expr {$reach + $ramp + 0.1}]
+    variable lead
+    variable cycle_high
+    set reach [expr {$search::reach}]
+    set ramp  [expr {max([lindex $clock_slews end], [lindex $data_slews end]) / 0.6}]
+    set times [dict create after 0]
+    set start 0.0
+    if {$cycle} {
+        set warm  [expr {$lead + $ramp / 2}]
+        set cool  [expr {$warm + $cycle_high}]
+        set start [expr {$cool + $ramp / 2}]
+        dict set times warm  $warm
+        dict set times cool  $cool
+        dict set times back  [expr {$warm + $cycle_high / 2}]
+        dict set times after $start
+    }
+    set clock [expr {$start + $reach + $ramp + 0.1}]
     set fall  [expr {$clock + $reach + $ramp}]
     set stop  [expr {$fall + [dict get $corner hold_settle]}]
-    return [dict create clock $clock fall $fall stop $stop]
+    dict set times clock $clock
+    dict set times fall  $fall
+    dict set times stop  $stop
+    return $times
+}
+
+# middles of the first cycle's edges, none without one
+proc char::cycle {times} {
+    if {![dict exists $times warm]} {
+        return [list]
+    }
+    return [list [dict get $times warm] [dict get $times cool]]
 }
 
 proc char::constraint_family {name cell corner netlist rundir} {
@@ -675,7 +721,7 @@ proc char::constraint_family {name cell corner netlist rundir} {
     variable lookup_slew
 
     set vdd   [dict get $corner vdd]
-    set times [char::constraint_times $corner]
+    set times [char::constraint_times $corner [dict exists $cell ff]]
     set stop  [dict get $times stop]
     set ports [deck::ports $netlist $name]
     set loads [char::loads $cell $constraint_load]
@@ -851,12 +897,18 @@ proc char::source_search {searches follower} {
 }
 
 # Data input for a search: the change's 50% point lies x before the clock
-# edge, or x after it for hold.
-proc char::data_wave {kind old new clock slew x vdd} {
-    set full [expr {$slew / 0.6}]
+# edge, or x after it for hold. With back set, D starts at the new level
+# and goes to the old one with its middle at back.
+proc char::data_wave {kind old new clock slew x vdd {back ""}} {
+    set full   [expr {$slew / 0.6}]
     set middle [expr {$kind eq "hold" ? $clock + $x : $clock - $x}]
-    return [list 0 [char::level $old $vdd] \
-        {*}[deck::edge [expr {$middle - $full / 2}] $slew [char::level $old $vdd] [char::level $new $vdd]]]
+    set was    [char::level $old $vdd]
+    set now    [char::level $new $vdd]
+    if {$back eq ""} {
+        return [list 0 $was {*}[deck::edge [expr {$middle - $full / 2}] $slew $was $now]]
+    }
+    return [list 0 $now {*}[deck::edge [expr {$back - $full / 2}] $slew $now $was] \
+                        {*}[deck::edge [expr {$middle - $full / 2}] $slew $was $now]]
 }
 
 proc char::alter_points {points} {

@@ -25,6 +25,11 @@ namespace eval char {
     # Pin capacitance and input energy come from the 0.05 ns input slew.
     variable capacitance_slew 1
 
+    # High phase of the clock cycle that a flip-flop's constraint copies
+    # run before the measured edge, so that the stack nodes of its latch
+    # feedbacks start where a running clock leaves them (ns)
+    variable cycle_high 1.0
+
     # point of the Verilog delays and the datasheet figures (ns, pF)
     variable lookup_slew 0.05
     variable lookup_load 0.005

@@ -89,11 +89,11 @@ def test_a_reference_arrival_counts_towards_the_limit():
 
 
 def test_data_crosses_half_supply_at_the_arrival():
-    # 100 ps before the edge at 1.3 ns, 0.05 ns slew: 50% at 1.2 ns
+    # 100 ps before the swept edge at 2.5 ns, 0.05 ns slew: 50% at 2.4 ns
     points = [float(word) for word in value("arrival::data rise 100 1.8").split()]
     (t0, v0), (t1, v1), (t2, v2) = zip(points[0::2], points[1::2])
     assert (v0, v1, v2) == (0.0, 0.0, 1.8)
-    assert (t1 + t2) / 2 == pytest.approx(1.2)
+    assert (t1 + t2) / 2 == pytest.approx(2.4)
     assert (t2 - t1) * 0.6 == pytest.approx(0.05)
     falling = [float(word) for word in value("arrival::data fall 100 1.8").split()]
     assert falling[1::2] == [1.8, 1.8, 0.0]
@@ -111,7 +111,26 @@ def test_deck_starts_each_slave_at_the_old_level(tmp_path):
     assert ".ic v(x1.sn)=0 v(x1.sq)=1.8\n" in text
     assert ".ic v(x2.sn)=1.8 v(x2.sq)=0\n" in text
     assert text.count("canary_dff_1\n") == 2
-    assert ".meas tran q_2 find v(q_2) at=3.2800n" in text
+    assert ".meas tran q_2 find v(q_2) at=4.4800n" in text
+
+
+def test_deck_clock_runs_one_cycle_before_the_swept_edge(tmp_path):
+    # rises at 0.2 ns, falls 1 ns later, rises again at 2.5 ns and falls
+    # 2 ns after that; each middle lies half a 0.05 ns ramp into its edge
+    deck = tmp_path / "sweep.sp"
+    value(f"arrival::deck canary_dff_1 [char::corner tt_025C_1v80] {{{CELL}}} {{{deck}}} {{rise}}")
+    text = deck.read_text()
+    clock = [line for line in text.splitlines() if line.startswith("vclk ")]
+    assert len(clock) == 1
+    words = clock[0].split("pwl(")[1].rstrip(")").split()
+    times = [float(word.rstrip("n")) for word in words[0::2]]
+    levels = [float(word) for word in words[1::2]]
+    assert levels == [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8, 0]
+    middles = [(times[k] + times[k + 1]) / 2 for k in (1, 3, 5, 7)]
+    assert middles == pytest.approx([0.2, 1.2, 2.5, 4.5])
+    # delays are measured from the swept edge, after the first cycle
+    assert "trig v(clk) val=0.9 td=1.3n rise=1 targ v(q_1) val=0.9 td=1.3n cross=1" in text
+    assert "trig v(clk) val=0.9 td=1.3n rise=1 targ v(err_pre_1) val=0.9 td=1.3n rise=1" in text
 
 
 #------------------------------------------------------------------------------

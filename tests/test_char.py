@@ -571,7 +571,7 @@ def alters(text):
     return found
 
 
-STILL = ("set entry {id 5 pin D related CLK kind pre_edge dir rise old 0 new 1 slew 0.05 "
+STILL = ("set entry {id 5 pin D related CLK kind pre_edge dir rise old 0 new 1 slew 0.05 back {} "
          "clockwave {0 0 1.8883333333333334 0 1.9716666666666667 1.8 3.7133333333333334 1.8 "
          "3.7966666666666664 0}}\n"
          "set times {clock 1.93 fall 3.755 stop 4.755}\n")
@@ -596,6 +596,58 @@ def test_released_sources_take_back_their_edges():
     assert (start, low, high) == (0, 0, 1.8)
     # the D ramp's middle lies 0.25 ns before the CLK edge
     assert (first + last) / 2 == pytest.approx(1.93 - 0.25, abs=1e-6)
+
+
+def test_constraint_times_put_one_clock_cycle_before_a_flipflop_edge():
+    # 0.5 ns slews ramp over 0.8333 ns; the cycle's high phase is 1 ns
+    script = ("puts [char::constraint_times [char::corner tt_025C_1v80]]\n"
+              "puts [char::constraint_times [char::corner tt_025C_1v80] 1]")
+    result = tcl(script, "char.tcl")
+    assert result.returncode == 0, result.stderr
+    latch, flipflop = (dict(zip(line.split()[0::2], map(float, line.split()[1::2])))
+                       for line in result.stdout.splitlines())
+    assert latch == pytest.approx({"after": 0, "clock": 1.93333, "fall": 3.76667, "stop": 4.76667}, abs=1e-4)
+    assert flipflop == pytest.approx({"after": 1.93333, "warm": 0.51667, "cool": 1.51667, "back": 1.01667,
+                                      "clock": 3.86667, "fall": 5.7, "stop": 6.7}, abs=1e-4)
+
+
+def test_hold_data_of_a_flipflop_goes_back_to_the_old_level_first():
+    # a falling D of a hold copy: low at the start, high from 1.0 ns, low
+    # again 0.03 ns after the edge at 3.8 ns
+    result = tcl("puts [char::data_wave hold 1 0 3.8 0.05 0.03 1.8 1.0]", "char.tcl")
+    assert result.returncode == 0, result.stderr
+    words = list(map(float, result.stdout.split()))
+    times, levels = words[0::2], words[1::2]
+    assert levels == [0, 0, 1.8, 1.8, 0]
+    assert [(times[1] + times[2]) / 2, (times[3] + times[4]) / 2] == pytest.approx([1.0, 3.83])
+    assert times == sorted(times)
+
+
+def test_clock_of_a_flipflop_copy_runs_the_cycle_first():
+    result = tcl("puts [char::clock_wave 0 3.8 5.7 0.05 1.8 {0.5 1.5}]", "char.tcl")
+    assert result.returncode == 0, result.stderr
+    words = list(map(float, result.stdout.split()))
+    times, levels = words[0::2], words[1::2]
+    assert levels == [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8, 0]
+    assert [(times[k] + times[k + 1]) / 2 for k in (1, 3, 5, 7)] == pytest.approx([0.5, 1.5, 3.8, 5.7])
+
+
+HOLD_COPY = ("set entry {id 7 pin D related CLK kind hold dir fall old 1 new 0 slew 0.05 back 1.0 "
+             "clockwave {0 0 0.458333 0 0.541667 1.8 1.458333 1.8 1.541667 0 3.758333 0 3.841667 1.8}}\n"
+             "set times {clock 3.8 fall 5.7 stop 6.7}\n")
+
+
+def test_held_still_hold_copy_keeps_the_level_it_starts_at():
+    result = tcl(f"{HOLD_COPY}puts [join [char::still $entry $times 1.8] \\n]", "char.tcl")
+    assert result.returncode == 0, result.stderr
+    sources = alters(result.stdout)
+    assert {level for _, level in sources["clk"]} == {0}
+    assert len(sources["d"]) == 5 and {level for _, level in sources["d"]} == {0}
+    result = tcl(f"{HOLD_COPY}puts [join [char::release $entry 0.03 $times 1.8] \\n]", "char.tcl")
+    assert result.returncode == 0, result.stderr
+    sources = alters(result.stdout)
+    assert [level for _, level in sources["d"]] == [0, 0, 1.8, 1.8, 0]
+    assert (sources["d"][3][0] + sources["d"][4][0]) / 2 == pytest.approx(3.83, abs=1e-6)
 
 
 #------------------------------------------------------------------------------
@@ -822,18 +874,27 @@ def test_flipflop_constraint_deck_stores_the_value_before_the_edge(tmp_path):
     char = tree(tmp_path, [CANARY])
     deck = deck_only(char, CANARY, "constraint", CASES / f"{CANARY}.spice", tmp_path / f"{CANARY}.constraint")
     stored, levels = cards(deck, ".ic"), starts(deck)
-    # copies 1-8 setup, 9-16 hold, 17-22 capture, pre_edge, CLK to ERR_PRE; rise before fall
+    # copies 1-8 setup, 9-16 hold, 17-22 capture, pre_edge, CLK to ERR_PRE;
+    # rise before fall. Every copy stores the D that its first clock cycle
+    # captures, which is the new level for hold.
     for id in map(str, range(1, 23)):
-        old = 1.8 * (levels[id]["D"])
-        assert stored[id]["mq"] == old, id
-        kind = "hold" if 9 <= int(id) <= 16 else "other"
-        assert stored[id]["sn"] == (1.8 - old if kind == "hold" else old), id
+        first = 1.8 * (levels[id]["D"])
+        assert stored[id]["mq"] == first, id
+        assert stored[id]["sn"] == first, id
+        hold = 9 <= int(id) <= 16
+        rising = int(id) in (1, 2, 3, 4, 9, 10, 11, 12, 17, 19, 21)
+        assert levels[id]["D"] == (rising == hold), id
     names = collections.Counter(match.group(1) for line in deck if (match := re.match(r"\.meas tran ([a-z])_\d+ ", line)))
     assert names == {"f": 16, "m": 16, "r": 8, "a": 6, "e": 6, "c": 2}
     clocks = [line for line in deck if re.match(r"v_(1[7-9]|2[0-2])_clk ", line)]
-    # CLK of the prediction copies rises and falls
+    # CLK of the prediction copies runs one cycle, then rises and falls
     assert len(clocks) == 6
-    assert all(len(re.search(r"pwl\((.*)\)", line).group(1).split()) == 10 for line in clocks)
+    assert all(len(re.search(r"pwl\((.*)\)", line).group(1).split()) == 18 for line in clocks)
+    # every delay is measured after that cycle
+    timed = [line for line in deck if re.match(r"\.meas tran [mrc]_\d+ ", line)]
+    assert len(timed) == 16 + 8 + 2
+    assert all(len(re.findall(r"td=1\.9333\d*n", line)) == (1 if line.startswith(".meas tran r_") else 2)
+               for line in timed)
 
 
 @pytest.mark.parametrize("cell, message", [

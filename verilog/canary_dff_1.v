@@ -13,12 +13,12 @@ module canary_dff_1 (CLK, D, ERR_PRE, Q);
     reg    Q;
 
     // prediction delays (ns)
-    localparam real MASTER_RISE  = 0.092;
-    localparam real MASTER_FALL  = 0.109;
+    localparam real MASTER_RISE  = 0.094;
+    localparam real MASTER_FALL  = 0.114;
     localparam real MASTER_CLOCK = 0.000;
-    localparam real SHADOW_RISE  = 0.328;
-    localparam real SHADOW_FALL  = 0.380;
-    localparam real COMPARE      = 0.344;
+    localparam real SHADOW_RISE  = 0.330;
+    localparam real SHADOW_FALL  = 0.388;
+    localparam real COMPARE      = 0.340;
 
     reg    master_rise;
     reg    master_fall;
@@ -78,10 +78,10 @@ module canary_dff_1 (CLK, D, ERR_PRE, Q);
     assign ERR_PRE = compare;
 
     specify
-        $setup(posedge D, posedge CLK, 0.152);
-        $setup(negedge D, posedge CLK, 0.136);
-        $hold(posedge CLK, posedge D, -0.075);
-        $hold(posedge CLK, negedge D, -0.052);
+        $setup(posedge D, posedge CLK, 0.151);
+        $setup(negedge D, posedge CLK, 0.142);
+        $hold(posedge CLK, posedge D, -0.074);
+        $hold(posedge CLK, negedge D, -0.050);
         (posedge CLK => (Q +: D)) = (0.308, 0.321);
     endspecify
 endmodule

@@ -6,14 +6,26 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. char char.tcl]
 
 namespace eval arrival {
-    # the swept clock edge and the input edges (ns, pF)
-    variable edge        1.3
+    # Middle of the first clock cycle's rising edge, then the time from its
+    # falling edge to the swept one (ns). The cycle's high phase is the
+    # characteriser's.
+    variable warm        0.2
+    variable gap         1.3
+    # input edges and loads (ns, pF)
     variable slew        0.05
     variable load        0.005
     # high phase after the edge, by corner (ns)
     variable high        {tt_025C_1v80 2.0 ss_100C_1v60 3.0 ff_n40C_1v95 2.0}
     # copies in one deck; ngspice's cost per copy grows with the deck
     variable copies      20
+}
+
+# middles of the first cycle's edges and of the swept edge (ns)
+proc arrival::edges {} {
+    variable warm
+    variable gap
+    set cool [expr {$warm + $char::cycle_high}]
+    return [dict create warm $warm cool $cool edge [expr {$cool + $gap}]]
 }
 
 proc arrival::usage {} {
@@ -25,7 +37,7 @@ proc arrival::usage {} {
 # reference arrival, earlier than the grid, gives the clock-to-Q of a D
 # settled long before the edge.
 proc arrival::points {first last step {reference ""}} {
-    variable edge
+    variable gap
     foreach value [list $first $last $step {*}$reference] {
         if {![string is integer -strict $value]} {
             error "arrival range must be whole picoseconds, got '$value'"
@@ -38,7 +50,7 @@ proc arrival::points {first last step {reference ""}} {
         error "reference arrival $reference ps must be earlier than the grid's first, $first ps"
     }
     set earliest [expr {$reference ne "" ? $reference : $first}]
-    if {$earliest > 1000 * $edge - 200} {
+    if {$earliest > 1000 * $gap - 200} {
         error "arrival $earliest ps is earlier than the deck's start allows"
     }
     set result [list {*}$reference]
@@ -54,28 +66,30 @@ proc arrival::points {first last step {reference ""}} {
 # D of one copy: the old level, then a ramp whose 50% point is ps before
 # the edge, as the characteriser drives a setup search
 proc arrival::data {direction ps vdd} {
-    variable edge
     variable slew
     set old [expr {$direction eq "rise" ? 0 : 1}]
+    set edge [dict get [edges] edge]
     return [char::data_wave setup $old [expr {1 - $old}] $edge $slew [expr {$ps / 1000.0}] $vdd]
 }
 
 proc arrival::deck {cell corner netlist path directions} {
-    variable edge
     variable slew
     variable load
     variable high
 
-    set vdd  [dict get $corner vdd]
-    set fall [expr {$edge + [dict get $high [dict get $corner name]]}]
+    set vdd   [dict get $corner vdd]
+    set edges [edges]
+    set edge  [dict get $edges edge]
+    set fall  [expr {$edge + [dict get $high [dict get $corner name]]}]
+    set after [expr {[dict get $edges cool] + 0.1}]
     set ports [deck::ports $netlist $cell]
 
     set lines [deck::header "$cell D-arrival sweep" $corner $netlist]
-    set clock [concat {0 0} [deck::edge [expr {$edge - $slew / 1.2}] $slew 0 $vdd] \
-                            [deck::edge [expr {$fall - $slew / 1.2}] $slew $vdd 0]]
+    set clock [char::clock_wave 0 $edge $fall $slew $vdd [list [dict get $edges warm] [dict get $edges cool]]]
     lappend lines "vclk clk 0 [deck::pwl $clock]"
 
-    # The slave holds the old D at the start, so that the swept edge moves Q.
+    # The slave holds the old D at the start and the first cycle captures
+    # it again, so that the swept edge moves Q.
     set id 0
     foreach direction $directions {
         incr id
@@ -99,8 +113,8 @@ proc arrival::deck {cell corner netlist path directions} {
             {*}[deck::store $id [dict create sn $old sq [expr {!$old}]] $vdd] \
             ".meas tran q_$id find v(q_$id) at=$sample" \
             ".meas tran e_$id find v(err_pre_$id) at=$sample" \
-            ".meas tran cq_$id trig v(clk) val=$half rise=1 targ v(q_$id) val=$half cross=1" \
-            ".meas tran te_$id trig v(clk) val=$half rise=1 targ v(err_pre_$id) val=$half rise=1"
+            ".meas tran cq_$id trig v(clk) val=$half td=${after}n rise=1 targ v(q_$id) val=$half td=${after}n cross=1" \
+            ".meas tran te_$id trig v(clk) val=$half td=${after}n rise=1 targ v(err_pre_$id) val=$half td=${after}n rise=1"
     }
     deck::write $path $lines
     return [expr {$fall + 0.1}]

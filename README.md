@@ -58,11 +58,11 @@ After a change to lib/, the datasheets are written again from the committed
 Liberty files with `make datasheets`, which needs lib/ to be committed
 first because each datasheet names the commit of its figures.
 
-The D-arrival sweep runs the extracted canary in ngspice against one rising
-edge of CLK at each of the three corners, for a rising and a falling D at
-each arrival from 700 ps before the edge (900 ps at ss_100C_1v60) to 50 ps
-after it in 5 ps steps, and at 1 ns before it for the clock-to-Q of a
-settled D. It writes whether Q took the new value and whether ERR_PRE is
+The D-arrival sweep runs the extracted canary in ngspice against the second
+rising edge of CLK at each of the three corners, after one clock cycle with
+D at its old level. It takes a rising and a falling D at each arrival from
+700 ps before the edge (900 ps at ss_100C_1v60) to 50 ps after it in 5 ps
+steps, and at 1 ns before it for the clock-to-Q of a settled D. It writes whether Q took the new value and whether ERR_PRE is
 high at the falling edge of CLK, with CLK to Q and CLK to ERR_PRE, under
 build/arrival/CORNER:
 
@@ -86,6 +86,14 @@ prediction attributes of the Liberty file to the sweep's thresholds and CLK
 to ERR_PRE, within one grid step. The second holds the
 Liberty setup of each D edge to the sweep's clock-to-Q: at most 10% growth
 at the setup and more, or no capture, 30% short of it.
+
+A second simulation of the extracted canary, written in
+tests/test_running_clock.py apart from the characteriser, runs one clock
+cycle of 3 ns high and 3 ns low before the measured edge. It measures the
+setup of a falling D at ss_100C_1v60 and tt_025C_1v80 and its hold at
+tt_025C_1v80, each at 0.5 ns on CLK and 0.05 ns on D, and capture_fall at
+ss_100C_1v60, on grids of 2 ps, and holds each Liberty figure to it within
+5% or 2 ps.
 
 ## 3 Sign-off
 
@@ -172,7 +180,12 @@ after the edge that keeps CLK to Q within 10% and lets Q, once it is within
 2% of its rail, move back by less than 10% of the supply. Every copy of a
 flip-flop starts from `.ic` levels on its latch nets and `.nodeset` levels
 on the nets that follow CLK and D, so the operating point needs no gmin
-stepping. Its constraint deck skips devices whose terminals did not move
+stepping. Its CLK then runs one cycle, 1 ns high, before the measured edge,
+so that the nodes between the stacked devices of each latch feedback start
+where a running clock leaves them rather than at their leakage level. Q
+takes the level in that cycle that it leaves at the measured edge, so D of
+a hold copy starts at the new level and goes back to the old one in the
+middle of the high phase. Its constraint deck skips devices whose terminals did not move
 (ngspice's bypass option), and a copy whose search has ended is held still,
 so the copies still searching take longer time steps. The delay family runs
 without bypass, which would leave each device's current off by up to the
