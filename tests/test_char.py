@@ -1006,20 +1006,24 @@ vdd vdd 0 1.8
 .end
 """
 
-RISE_AT = 2.0
-FALL_AT = 3.8
+# CLK runs one cycle first, as in the characteriser's flip-flop copies
+CYCLE   = (0.3, 1.3)
+RISE_AT = 3.3
+FALL_AT = 5.1
 RAMP    = 0.05 / 0.6
 
 
 def check_copy(id, dir, arrival):
-    """One copy whose D changes arrival ns before the CLK edge."""
+    """One copy whose D changes arrival ns before the second CLK edge."""
     old, new = (0, 1.8) if dir == "rise" else (1.8, 0)
     middle = RISE_AT - arrival
     master = "mn {} mq {} hn {} hq {} sn {} sq {} xn 1.8".format(1.8 - old, old, old, 1.8 - old, old, 1.8 - old)
     levels = dict(zip(master.split()[0::2], master.split()[1::2]))
     edge = "rise" if dir == "rise" else "fall"
     return "\n".join([
-        f"vc{id} clk{id} 0 pwl(0 0 {RISE_AT - RAMP / 2}n 0 {RISE_AT + RAMP / 2}n 1.8 {FALL_AT - RAMP / 2}n 1.8 {FALL_AT + RAMP / 2}n 0)",
+        f"vc{id} clk{id} 0 pwl(0 0 {CYCLE[0] - RAMP / 2}n 0 {CYCLE[0] + RAMP / 2}n 1.8 "
+        f"{CYCLE[1] - RAMP / 2}n 1.8 {CYCLE[1] + RAMP / 2}n 0 "
+        f"{RISE_AT - RAMP / 2}n 0 {RISE_AT + RAMP / 2}n 1.8 {FALL_AT - RAMP / 2}n 1.8 {FALL_AT + RAMP / 2}n 0)",
         f"vd{id} d{id} 0 pwl(0 {old} {middle - RAMP / 2}n {old} {middle + RAMP / 2}n {new})",
         f"x{id} clk{id} d{id} 0 0 vdd vdd e{id} q{id} {CANARY}",
         f"ce{id} e{id} 0 5f",
@@ -1027,7 +1031,8 @@ def check_copy(id, dir, arrival):
         ".ic " + " ".join(f"v(x{id}.{net})={volts}" for net, volts in levels.items()),
         f".meas tran q{id} find v(q{id}) at={FALL_AT}n",
         f".meas tran e{id} find v(e{id}) at={FALL_AT}n",
-        f".meas tran k{id} trig v(clk{id}) val=0.9 rise=1 targ v(q{id}) val=0.9 {edge}=1",
+        f".meas tran k{id} trig v(clk{id}) val=0.9 td={CYCLE[1] + 0.1}n rise=1 "
+        f"targ v(q{id}) val=0.9 td={CYCLE[1] + 0.1}n {edge}=1",
     ])
 
 
@@ -1044,7 +1049,7 @@ def test_canary_thresholds_against_a_second_simulation(canary, tmp_path):
     deck = tmp_path / "check.sp"
     deck.write_text(CHECK_DECK.format(models=kit_models(), netlist=CASES / f"{CANARY}.spice",
                                       copies="\n".join(copies)))
-    measures = ngspice(deck, tmp_path, tran="50p 4.5n")
+    measures = ngspice(deck, tmp_path, tran="50p 5.8n")
 
     for dir in ("rise", "fall"):
         new = 1.8 if dir == "rise" else 0.0

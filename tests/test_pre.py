@@ -166,8 +166,8 @@ def test_pre_figures_missing_or_garbled_fail(rise, message):
 #------------------------------------------------------------------------------
 
 # Stands in for ngspice. Each copy's kind comes from its measures, its D
-# edge from the start level of D, and its arrival from the middles of the
-# D and CLK ramps. Q and ERR_PRE follow thresholds given per cell, kind
+# edge from the final level of D, and its arrival from the middles of the
+# last D ramp and the last rising CLK ramp. Q and ERR_PRE follow thresholds given per cell, kind
 # and D edge (ns). CLK to Q grows as clk_q * (1 + k / (arrival - capture)).
 STUB = r"""
 namespace eval stub {
@@ -185,13 +185,17 @@ proc stub::points {text scale} {
     return $result
 }
 
-proc stub::first_change {points} {
+# middle of the last ramp, or of the last rising one
+proc stub::last_change {points {rising 0}} {
+    set found ""
     for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
-        if {[lindex $points [expr {$i + 1}]] != [lindex $points [expr {$i + 3}]]} {
-            return [expr {([lindex $points $i] + [lindex $points [expr {$i + 2}]]) / 2.0}]
+        set from [lindex $points [expr {$i + 1}]]
+        set to   [lindex $points [expr {$i + 3}]]
+        if {$from != $to && (!$rising || $to > $from)} {
+            set found [expr {([lindex $points $i] + [lindex $points [expr {$i + 2}]]) / 2.0}]
         }
     }
-    return ""
+    return $found
 }
 
 proc ngspice::open {deck} {
@@ -242,13 +246,13 @@ proc ngspice::tran {simvar step stop {missing 0}} {
     set result [dict create]
     dict for {id copy} $stub::copies {
         set d [dict get $copy d]
-        set dir [expr {[lindex $d 1] == 0 ? "rise" : "fall"}]
+        set dir [expr {[lindex $d end] > 0 ? "rise" : "fall"}]
         set old [expr {$dir eq "rise" ? 0 : $vdd}]
         set new [expr {$vdd - $old}]
         dict set stub::copies $id old $old
         set marks [dict get $copy measure]
-        set edge [stub::first_change [dict get $copy clk]]
-        set middle [stub::first_change $d]
+        set edge [stub::last_change [dict get $copy clk] 1]
+        set middle [stub::last_change $d]
         set cell [dict get $model $stub::cell]
         set clk_q [dict get $cell $dir clk_q]
         set capture [dict get $cell $dir capture]
