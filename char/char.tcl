@@ -706,6 +706,14 @@ proc char::constraint_times {corner {cycle 0}} {
     return $times
 }
 
+# Edges of a bench's clock: one cycle whose rising edge is centred at
+# warm, then the measured rising edge gap after its fall (ns)
+proc char::bench_edges {warm gap} {
+    variable cycle_high
+    set cool [expr {$warm + $cycle_high}]
+    return [dict create warm $warm cool $cool edge [expr {$cool + $gap}]]
+}
+
 # middles of the first cycle's edges, none without one
 proc char::cycle {times} {
     if {![dict exists $times warm]} {

@@ -20,12 +20,10 @@ namespace eval arrival {
     variable copies      20
 }
 
-# middles of the first cycle's edges and of the swept edge (ns)
 proc arrival::edges {} {
     variable warm
     variable gap
-    set cool [expr {$warm + $char::cycle_high}]
-    return [dict create warm $warm cool $cool edge [expr {$cool + $gap}]]
+    return [char::bench_edges $warm $gap]
 }
 
 proc arrival::usage {} {

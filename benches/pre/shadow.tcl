@@ -6,8 +6,12 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. char char.tcl]
 
 namespace eval shadow {
-    # the clock edge, input slew and output loads (ns, pF)
-    variable edge   1.3
+    # Middle of the first clock cycle's rising edge, then the time from its
+    # falling edge to the measured one (ns). The cycle's high phase is the
+    # characteriser's.
+    variable warm   0.2
+    variable gap    1.3
+    # input slew and output loads (ns, pF)
     variable slew   0.05
     variable load   0.005
     variable high   {tt_025C_1v80 2.0 ss_100C_1v60 3.0 ff_n40C_1v95 2.0}
@@ -147,8 +151,9 @@ proc shadow::shape {trace middle} {
 # SIN of one copy: d2's own edge from the delay element run, with its 50%
 # point ps before the clock edge
 proc shadow::input {shape ps} {
-    variable edge
-    set middle [expr {$edge - $ps / 1000.0}]
+    variable warm
+    variable gap
+    set middle [expr {[dict get [char::bench_edges $warm $gap] edge] - $ps / 1000.0}]
     set wave [list 0 [lindex $shape 1]]
     foreach {time level} $shape {
         lappend wave [expr {$middle + $time}] $level
@@ -227,7 +232,8 @@ proc shadow::sweep {simvar arrivals directions shapes vdd sample} {
 }
 
 proc shadow::latch {corner netlist outdir shapes} {
-    variable edge
+    variable warm
+    variable gap
     variable slew
     variable load
     variable high
@@ -236,13 +242,17 @@ proc shadow::latch {corner netlist outdir shapes} {
     variable last
     variable coarse
     set vdd    [dict get $corner vdd]
+    set edges  [char::bench_edges $warm $gap]
+    set edge   [dict get $edges edge]
     set fall   [expr {$edge + [dict get $high [dict get $corner name]]}]
     set sample [expr {$fall - 0.02}]
     set cell   canary_dff_1_cut
     set ports  [deck::ports $netlist $cell]
-    set clock  [char::clock_wave 0 $edge $fall $slew $vdd]
+    set clock  [char::clock_wave 0 $edge $fall $slew $vdd [list [dict get $edges warm] [dict get $edges cool]]]
 
-    # D stays at its old level, so master, slave and shadow start agreeing.
+    # D stays at its old level, so master, slave and shadow start agreeing,
+    # and the first clock cycle leaves the latch feedbacks as a running
+    # clock does.
     set half [expr {$copies / 2}]
     set directions [concat [lrepeat $half rise] [lrepeat $half fall]]
     set lines [deck::header "canary_dff_1 shadow latch and last delay stage" $corner $netlist]
