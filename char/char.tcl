@@ -684,7 +684,7 @@ proc char::constraint_times {corner {cycle 0}} {
     variable data_slews
     variable lead
     variable cycle_high
-    set reach [expr {$search::reach}]
+    set reach $search::reach
     set ramp  [expr {max([lindex $clock_slews end], [lindex $data_slews end]) / 0.6}]
     set times [dict create after 0]
     set start 0.0

@@ -308,9 +308,10 @@ its Verilog model, and their thresholds agree within 10% of t_dly. For R12,
 errcol4_1 is 10 sites wide against its budget of 12, errhold_lat_1 16
 against 20 and canary_dff_1 50 against 50, as the LEF SIZE that the lef
 check holds to the layout gives them. For R8, the three cells took
-20.9 CPU-minutes of characterisation in that run, of which canary_dff_1
-took 16.3 in six processes (a delay and a constraint family at each
-corner). Its constraint processes took 13 to 15 transients each. The other six
+23.3 CPU-minutes of characterisation in ``bash .ci/run`` on a clean clone
+at commit f5c1423, of which canary_dff_1 took 18.0 in six processes (a
+delay and a constraint family at each corner). Its constraint processes
+took 13 to 15 transients each. The other six
 cells are not built, so the cost of the whole library is an estimate that
 takes each flip-flop at the measured cost of canary_dff_1.
 
@@ -322,28 +323,28 @@ takes each flip-flop at the measured cost of canary_dff_1.
      - CPU-minutes for three corners
      - Source
    * - errcol4_1, errhold_lat_1
-     - 4.6
+     - 5.3
      - measured
    * - canary_dff_1
-     - 16.3
+     - 18.0
      - measured
    * - dlyel_1, ckdly_1
      - 1.6
      - estimate
    * - four more flip-flops (canary_dff_2, the soft-edge canaries, softedge_dff_1)
-     - 65
+     - 72
      - estimate
    * - all nine cells
-     - 87
+     - 97
      - estimate, over the cap of 45
 
 The overrun is listed in signoff/pending as ``ci:characterisation``.
 
 R1 is covered by the pre bench. In ``bash .ci/run`` on a clean clone at
-commit fb7a4b5, signoff's spec check passed canary_dff_1_pre_rise and
+commit f5c1423, signoff's spec check passed canary_dff_1_pre_rise and
 canary_dff_1_pre_fall at the three corners, its faults check caught both
-short_dlyel entries, with PRE of the patched copy between -107.0 and
--17.2 ps, and the hand check of pre_edge in tests/test_shadow.py passed
+short_dlyel entries, with PRE of the patched copy between -103.9 and
+-15.8 ps, and the hand check of pre_edge in tests/test_shadow.py passed
 (doc/studies/pre.rst gives the figures). The benches of the other studies
 and the block do not exist yet, so no other finding has a covering test.
 Each test is added with the part that it guards, and its row in

@@ -577,10 +577,15 @@ STILL = ("set entry {id 5 pin D related CLK kind pre_edge dir rise old 0 new 1 s
          "set times {clock 1.93 fall 3.755 stop 4.755}\n")
 
 
-def test_held_still_sources_keep_their_points_at_the_start_level():
-    result = tcl(f"{STILL}puts [join [char::still $entry $times 1.8] \\n]", "char.tcl")
+def sources_of(prelude, command):
+    """Sources and points of the alter commands that a char.tcl command gives."""
+    result = tcl(f"{prelude}puts [join [{command}] \\n]", "char.tcl")
     assert result.returncode == 0, result.stderr
-    sources = alters(result.stdout)
+    return alters(result.stdout)
+
+
+def test_held_still_sources_keep_their_points_at_the_start_level():
+    sources = sources_of(STILL, "char::still $entry $times 1.8")
     assert [time for time, _ in sources["clk"]] == pytest.approx([0, 1.8883333, 1.9716667, 3.7133333, 3.7966667],
                                                                  abs=1e-5)
     assert {level for _, level in sources["clk"]} == {0}
@@ -588,9 +593,7 @@ def test_held_still_sources_keep_their_points_at_the_start_level():
 
 
 def test_released_sources_take_back_their_edges():
-    result = tcl(f"{STILL}puts [join [char::release $entry 0.25 $times 1.8] \\n]", "char.tcl")
-    assert result.returncode == 0, result.stderr
-    sources = alters(result.stdout)
+    sources = sources_of(STILL, "char::release $entry 0.25 $times 1.8")
     assert [level for _, level in sources["clk"]] == [0, 0, 1.8, 1.8, 0]
     (start, low), (first, _), (last, high) = sources["d"]
     assert (start, low, high) == (0, 0, 1.8)
@@ -638,14 +641,10 @@ HOLD_COPY = ("set entry {id 7 pin D related CLK kind hold dir fall old 1 new 0 s
 
 
 def test_held_still_hold_copy_keeps_the_level_it_starts_at():
-    result = tcl(f"{HOLD_COPY}puts [join [char::still $entry $times 1.8] \\n]", "char.tcl")
-    assert result.returncode == 0, result.stderr
-    sources = alters(result.stdout)
+    sources = sources_of(HOLD_COPY, "char::still $entry $times 1.8")
     assert {level for _, level in sources["clk"]} == {0}
     assert len(sources["d"]) == 5 and {level for _, level in sources["d"]} == {0}
-    result = tcl(f"{HOLD_COPY}puts [join [char::release $entry 0.03 $times 1.8] \\n]", "char.tcl")
-    assert result.returncode == 0, result.stderr
-    sources = alters(result.stdout)
+    sources = sources_of(HOLD_COPY, "char::release $entry 0.03 $times 1.8")
     assert [level for _, level in sources["d"]] == [0, 0, 1.8, 1.8, 0]
     assert (sources["d"][3][0] + sources["d"][4][0]) / 2 == pytest.approx(3.83, abs=1e-6)
 

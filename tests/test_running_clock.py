@@ -404,6 +404,12 @@ def test_limit_does_not_depend_on_point_order():
     assert limit_of(SETUP[3::-1] + SETUP[4:], "setup") == pytest.approx(59.5)
 
 
+def test_criteria_just_past_their_limits_fail():
+    assert setup_criterion(110.0, 100.0) <= 0 < setup_criterion(110.01, 100.0)
+    assert hold_criterion(105.0, 100.0, 0.10) <= 0 < hold_criterion(105.0, 100.0, 0.1001)
+    assert setup_criterion(None, 100.0) is None
+
+
 def test_hold_takes_the_larger_criterion():
     assert hold_criterion(110.0, 100.0, 0.02) == pytest.approx(0.0)
     assert hold_criterion(105.0, 100.0, 0.12) == pytest.approx(0.02)
@@ -477,6 +483,7 @@ def test_q_moving_back_is_a_share_of_the_supply():
     edge_at = timing()["edge"]
     times = [edge_at - 1, edge_at, edge_at + 0.2, edge_at + 0.3, edge_at + 0.5]
     assert moved_back(times, [0, 0, 1.6, 1.44, 1.6], 1.6, 1) == pytest.approx(0.10)
+    assert moved_back(times, [0, 0, 1.6, 1.6, 1.44], 1.6, 1) == pytest.approx(0.10)
     assert moved_back(times, [1.6, 1.6, 0, 0.08, 0], 1.6, 0) == pytest.approx(0.05)
     assert moved_back(times, [0, 0, 1.2, 1.2, 1.2], 1.6, 1) is None
 

@@ -6,17 +6,18 @@ Prediction lead of canary_dff_1 beside dfxtp_1 (pre)
 =======
 
 The pre bench (benches/pre/pre.tcl, the [[bench]] named pre in
-signoff/cells.toml) sweeps the arrival of a D edge against one rising edge
-of CLK on the extracted canary_dff_1 and on the extracted
-sky130_fd_sc_hd__dfxtp_1 of the kit. Each corner takes one ngspice session
-for each cell, in which setup, hold, capture and pre_edge are searched to
-1 ps. CLK and D have 0.05 ns slews, the characteriser's slew measure, and
+signoff/cells.toml) sweeps the arrival of a D edge against a rising edge of
+CLK on the extracted canary_dff_1 and on the extracted
+sky130_fd_sc_hd__dfxtp_1 of the kit. As in the characteriser, CLK first
+runs one cycle, 1 ns high, in which Q takes the level that it leaves at the
+measured edge. Each corner takes one ngspice session for each cell, in
+which setup, hold, capture and pre_edge are searched to 1 ps. CLK and D have 0.05 ns slews, the characteriser's slew measure, and
 Q and ERR_PRE carry 5 fF. The figures follow the definitions of
 architecture Section 4. PRE is pre_edge less setup, and use case 1 asks it
 to be positive on both D edges at every corner.
 
 Every figure on this page comes from ``bash .ci/run`` on a clean clone at
-commit fb7a4b5, in which ``signoff run signoff/cells.toml`` ran the bench
+commit f5c1423, in which ``signoff run signoff/cells.toml`` ran the bench
 at the three corners and passed the rows canary_dff_1_pre_rise and
 canary_dff_1_pre_fall. The figures are the bench's output in
 build/signoff/cells/spec/pre/CORNER/command.log of that run.
@@ -36,33 +37,33 @@ rising and a falling D.
      - dfxtp_1 rise
      - dfxtp_1 fall
    * - clk_q
-     - 298.7
+     - 298.6
      - 315.4
      - 323.2
      - 324.7
    * - setup
      - 151.7
-     - 135.8
-     - 67.2
-     - 108.9
+     - 141.8
+     - 68.1
+     - 114.9
    * - hold
      - -75.0
-     - -51.9
-     - -34.4
-     - -43.7
+     - -50.0
+     - -33.9
+     - -40.2
    * - capture
-     - 92.2
-     - 107.8
+     - 93.8
+     - 114.1
      - 43.8
-     - 96.1
+     - 100.8
    * - pre_edge
-     - 328.1
-     - 379.7
+     - 329.7
+     - 387.5
      - 
      - 
    * - PRE
-     - 176.5
-     - 243.9
+     - 178.0
+     - 245.7
      - 
      - 
 
@@ -77,33 +78,33 @@ The figures at ss_100C_1v60 are listed in the table below.
      - dfxtp_1 rise
      - dfxtp_1 fall
    * - clk_q
-     - 471.9
-     - 505.3
-     - 523.2
-     - 537.4
+     - 471.8
+     - 504.8
+     - 522.8
+     - 537.8
    * - setup
-     - 253.4
-     - 230.6
-     - 136.2
-     - 200.0
+     - 253.6
+     - 242.2
+     - 137.5
+     - 214.4
    * - hold
-     - -124.5
-     - -56.9
-     - -70.3
-     - -59.5
+     - -124.1
+     - -54.6
+     - -69.8
+     - -55.2
    * - capture
-     - 160.2
-     - 169.5
-     - 89.1
-     - 164.1
+     - 163.3
+     - 179.7
+     - 89.8
+     - 178.1
    * - pre_edge
-     - 564.8
-     - 624.2
+     - 567.2
+     - 637.5
      - 
      - 
    * - PRE
-     - 311.5
-     - 393.6
+     - 313.5
+     - 395.3
      - 
      - 
 
@@ -120,39 +121,39 @@ The figures at ff_n40C_1v95 are listed in the table below.
    * - clk_q
      - 215.5
      - 219.7
-     - 231.8
+     - 231.9
      - 229.4
    * - setup
-     - 103.1
-     - 95.1
-     - 41.7
-     - 77.5
+     - 103.4
+     - 98.5
+     - 42.4
+     - 80.5
    * - hold
-     - -51.9
-     - -46.5
-     - -21.1
-     - -39.3
+     - -51.7
+     - -45.3
+     - -21.3
+     - -37.0
    * - capture
-     - 62.5
-     - 79.7
-     - 26.6
-     - 70.3
+     - 63.3
+     - 82.8
+     - 27.3
+     - 73.4
    * - pre_edge
-     - 217.2
-     - 259.4
+     - 218.8
+     - 263.3
      - 
      - 
    * - PRE
-     - 114.1
-     - 164.3
+     - 115.3
+     - 164.8
      - 
      - 
 
 PRE is positive on both D edges at every corner. The smallest lead is
-114.1 ps, for a rising D at ff_n40C_1v95. The canary's clock-to-Q is 3 to
+115.3 ps, for a rising D at ff_n40C_1v95. The canary's clock-to-Q is 3 to
 10% shorter than that of dfxtp_1 at every corner. Its setup for a rising D
-is 1.9 to 2.5 times that of dfxtp_1, and for a falling D 1.15 to 1.25
-times, so a path into the canary loses 18 to 117 ps of the cycle against
+is 1.8 to 2.4 times that of dfxtp_1, and for a falling D 1.13 to 1.23
+times, so a path into the canary loses 18 to 116 ps of the cycle against
 dfxtp_1. In the canary, D reaches the master latch through the input
 inverter and about 15 um of met1 across the shadow latch and the
 comparator. How much of the difference that accounts for was not
@@ -179,28 +180,28 @@ tt_025C_1v80, in ps.
      - Paper, conventional canary (context)
      - Paper, library flip-flop (context)
    * - Setup, rise / fall
-     - 151.7 / 135.8
-     - 67.2 / 108.9
+     - 151.7 / 141.8
+     - 68.1 / 114.9
      - 35 / 65
      - 45 / 105
    * - Hold, rise / fall
-     - -75.0 / -51.9
-     - -34.4 / -43.7
+     - -75.0 / -50.0
+     - -33.9 / -40.2
      - -20 / -30
      - -40 / -60
    * - Clock-to-Q, rise / fall
-     - 298.7 / 315.4
+     - 298.6 / 315.4
      - 323.2 / 324.7
      - 287 / 233
      - 277 / 237
    * - pre_edge (the paper's PRE), rise / fall
-     - 328.1 / 379.7
+     - 329.7 / 387.5
      - 
      - 225 / 355
      - 
 
 In the paper the canary's setup is at or below that of the library
-flip-flop, while here it is 1.2 to 2.3 times larger. Its prediction starts
+flip-flop, while here it is 1.2 to 2.2 times larger. Its prediction starts
 earlier on a rising D than the paper's, and at about the same time on a
 falling D.
 
@@ -211,8 +212,8 @@ pre_edge is checked at tt_025C_1v80 against the shadow path taken apart
 (``make shadow``, benches/pre/shadow.tcl). One run of the extracted cell
 with CLK low gives the delay from D to d2, the input of the delay
 element's last stage. A second run cuts d2 from that stage, drives it with
-the recorded d2 edge, and gives the latest d2 arrival that the shadow latch
-still takes. The two should add up to pre_edge. The Liberty attribute t_dly
+the recorded d2 edge after one clock cycle of the characteriser's, and
+gives the latest d2 arrival that the shadow latch still takes. The two should add up to pre_edge. The Liberty attribute t_dly
 is pre_edge less capture, so subtracting it from pre_edge would only give
 back the capture. The figures of the same run are listed in the table
 below, in ps.
@@ -227,13 +228,13 @@ below, in ps.
      - Difference
    * - rise
      - 218.4
-     - 114
-     - 109.7
-     - -3.8%
+     - 115
+     - 111.3
+     - -3.2%
    * - fall
      - 223.6
-     - 141
-     - 156.1
+     - 148
+     - 163.9
      - +10.7%
 
 tests/test_shadow.py holds each difference within 20% of the setup. Driving
@@ -257,25 +258,25 @@ below, in ps.
      - PRE rise
      - PRE fall
    * - tt_025C_1v80
-     - -64.5
-     - -33.4
+     - -63.6
+     - -31.5
    * - ss_100C_1v60
-     - -107.0
-     - -67.7
+     - -103.9
+     - -64.3
    * - ff_n40C_1v95
-     - -41.9
-     - -17.2
+     - -41.1
+     - -15.8
 
 In the patched copy pre_edge equals capture on both edges, so ERR_PRE
 never rises for a D that the master still takes. The input inverter then
 also drives the shadow's pass gate, so the setup of the patched main
-flip-flop grows as well (184.1 ps against 151.7 ps for a rising D at tt).
+flip-flop grows as well (183.9 ps against 151.7 ps for a rising D at tt).
 
 6 Cost
 ======
 
-The bench's ngspice sessions took 32.7, 31.9 and 31.4 CPU-seconds for
-canary_dff_1 at tt, ss and ff, in 15, 15 and 13 transients, and 3.5 to
-4.1 CPU-seconds for dfxtp_1. The two fault entries rerun the bench at the
-three corners on their patched copies, and the faults check took 37 s of
-wall time. The shadow-path runs took 213.5 CPU-seconds at tt.
+The bench's ngspice sessions took 36.3, 43.8 and 40.2 CPU-seconds for
+canary_dff_1 at tt, ss and ff, in 15, 15 and 13 transients, and 4.5 to
+5.5 CPU-seconds for dfxtp_1. The two fault entries rerun the bench at the
+three corners on their patched copies, and the faults check took 41 s of
+wall time. The shadow-path runs took 211.9 CPU-seconds at tt.

@@ -129,8 +129,8 @@ A hand check of pre_edge takes the shadow path apart at tt_025C_1v80.
 `make shadow` runs the extracted canary twice. The first run gives the
 delay from D to d2, the input of the delay element's last stage, with CLK
 low. The second cuts d2 from that stage, drives it with the recorded d2
-edge, and sweeps its arrival to 1 ps for the latest one that the shadow
-latch still takes. It writes both to build/pre/tt_025C_1v80/shadow.txt, and
+edge after the characteriser's clock cycle, and sweeps its arrival to 1 ps
+for the latest one that the shadow latch still takes. It writes both to build/pre/tt_025C_1v80/shadow.txt, and
 tests/test_shadow.py holds pre_edge less the delay to d2 within 20% of that
 setup on each D edge.
 
