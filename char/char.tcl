@@ -714,7 +714,8 @@ proc char::bench_edges {warm gap} {
     return [dict create warm $warm cool $cool edge [expr {$cool + $gap}]]
 }
 
-# middles of the first cycle's edges, none without one
+# middles of the first cycle's edges, from constraint times or bench
+# edges; none without a cycle
 proc char::cycle {times} {
     if {![dict exists $times warm]} {
         return [list]

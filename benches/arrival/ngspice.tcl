@@ -83,7 +83,7 @@ proc arrival::deck {cell corner netlist path directions} {
     set ports [deck::ports $netlist $cell]
 
     set lines [deck::header "$cell D-arrival sweep" $corner $netlist]
-    set clock [char::clock_wave 0 $edge $fall $slew $vdd [list [dict get $edges warm] [dict get $edges cool]]]
+    set clock [char::clock_wave 0 $edge $fall $slew $vdd [char::cycle $edges]]
     lappend lines "vclk clk 0 [deck::pwl $clock]"
 
     # The slave holds the old D at the start and the first cycle captures

@@ -95,7 +95,7 @@ proc pre::copies {name cell ports vdd times} {
 # which gives clk_q, then every open search steps in one transient.
 proc pre::session {name cell netlist corner rundir} {
     set vdd   [dict get $corner vdd]
-    set times [char::constraint_times $corner 1]
+    set times [char::constraint_times $corner [dict exists $cell ff]]
     set stop  [dict get $times stop]
     set ports [deck::ports $netlist $name]
     char::check_nets $cell $netlist

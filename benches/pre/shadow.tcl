@@ -248,7 +248,7 @@ proc shadow::latch {corner netlist outdir shapes} {
     set sample [expr {$fall - 0.02}]
     set cell   canary_dff_1_cut
     set ports  [deck::ports $netlist $cell]
-    set clock  [char::clock_wave 0 $edge $fall $slew $vdd [list [dict get $edges warm] [dict get $edges cool]]]
+    set clock  [char::clock_wave 0 $edge $fall $slew $vdd [char::cycle $edges]]
 
     # D stays at its old level, so master, slave and shadow start agreeing,
     # and the first clock cycle leaves the latch feedbacks as a running

@@ -62,9 +62,9 @@ The D-arrival sweep runs the extracted canary in ngspice against the second
 rising edge of CLK at each of the three corners, after one clock cycle with
 D at its old level. It takes a rising and a falling D at each arrival from
 700 ps before the edge (900 ps at ss_100C_1v60) to 50 ps after it in 5 ps
-steps, and at 1 ns before it for the clock-to-Q of a settled D. It writes whether Q took the new value and whether ERR_PRE is
-high at the falling edge of CLK, with CLK to Q and CLK to ERR_PRE, under
-build/arrival/CORNER:
+steps, and at 1 ns before it for the clock-to-Q of a settled D. It writes
+whether Q took the new value and whether ERR_PRE is high at the falling
+edge of CLK, with CLK to Q and CLK to ERR_PRE, under build/arrival/CORNER:
 
     make arrival
 
@@ -130,9 +130,9 @@ A hand check of pre_edge takes the shadow path apart at tt_025C_1v80.
 delay from D to d2, the input of the delay element's last stage, with CLK
 low. The second cuts d2 from that stage, drives it with the recorded d2
 edge after the characteriser's clock cycle, and sweeps its arrival to 1 ps
-for the latest one that the shadow latch still takes. It writes both to build/pre/tt_025C_1v80/shadow.txt, and
-tests/test_shadow.py holds pre_edge less the delay to d2 within 20% of that
-setup on each D edge.
+for the latest one that the shadow latch still takes. It writes both to
+build/pre/tt_025C_1v80/shadow.txt, and tests/test_shadow.py holds pre_edge
+less the delay to d2 within 20% of that setup on each D edge.
 
 ## 5 Characterisation
 
@@ -185,9 +185,10 @@ so that the nodes between the stacked devices of each latch feedback start
 where a running clock leaves them rather than at their leakage level. Q
 takes the level in that cycle that it leaves at the measured edge, so D of
 a hold copy starts at the new level and goes back to the old one in the
-middle of the high phase. Its constraint deck skips devices whose terminals did not move
-(ngspice's bypass option), and a copy whose search has ended is held still,
-so the copies still searching take longer time steps. The delay family runs
+middle of the high phase. Its constraint deck skips devices whose
+terminals did not move (ngspice's bypass option), and a copy whose search
+has ended is held still, so the copies still searching take longer time
+steps. The delay family runs
 without bypass, which would leave each device's current off by up to the
 cell's whole leakage. The input energy of the
 canary's D is taken while CLK is low, where the master, the shadow and the
