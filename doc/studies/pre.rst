@@ -210,13 +210,13 @@ falling D.
 
 pre_edge is checked at tt_025C_1v80 against the shadow path taken apart
 (``make shadow``, benches/pre/shadow.tcl). One run of the extracted cell
-with CLK low gives the delay from D to d2, the input of the delay
-element's last stage. A second run cuts d2 from that stage, drives it with
-the recorded d2 edge after one clock cycle of the characteriser's, and
-gives the latest d2 arrival that the shadow latch still takes. The two should add up to pre_edge. The Liberty attribute t_dly
-is pre_edge less capture, so subtracting it from pre_edge would only give
-back the capture. The figures of the same run are listed in the table
-below, in ps.
+with CLK low gives the delay from D to d2, the input of the delay element's
+last stage. A second run cuts d2 from that stage, drives it with the
+recorded d2 edge after one clock cycle of the characteriser's, and gives
+the latest d2 arrival that the shadow latch still takes. The two should add
+up to pre_edge. The Liberty attribute t_dly is pre_edge less capture, so
+subtracting it from pre_edge would only give back the capture. The figures
+of the same run are listed in the table below, in ps.
 
 .. list-table::
    :header-rows: 1
