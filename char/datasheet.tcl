@@ -516,7 +516,10 @@ proc main {arguments} {
         PINS    [pin_table $tt [liberty::cell $tt $cell]] \
         RUN     [wrap "The figures of $cell were taken from the Liberty files\
             that ``make char`` wrote to [shown $libdir]/ and that commit $hash\
-            holds, and this page was written from them by ``make datasheets``."]]
+            holds, and this page was written from them by ``make datasheets``.\
+            Cell leakage is simulated with ngspice's default gmin of 1e-12 S,\
+            so it is an upper bound on the cell's own leakage and is not\
+            comparable with the kit cell's figure."]]
     if {[dict get $template flipflop]} {
         set assembly [dict get $template assembly]
         set kitPath  [file join $kitDirectory sky130_fd_sc_hd__[lindex $corners 0].lib]

@@ -160,9 +160,10 @@ straight ramps whose 20% to 80% time is the slew. Delay is taken from 50% to
 in one transient of the delay family, which also gives the internal energy
 (supply charge less leakage and, for a rising output, the load's CV2), the
 pin capacitance (charge over swing at 0.05 ns, with the pin toggled in a
-state that moves no output) and the leakage of every static state. An arc
-with side inputs takes, at each point, the slowest side state that lets the
-pin through.
+state that moves no output) and the leakage of every static state
+(simulated with ngspice's default gmin of 1e-12 S across every junction, so
+an upper bound on the devices' own leakage). An arc with side inputs takes,
+at each point, the slowest side state that lets the pin through.
 
 Setup and hold of a latch are 2 by 2 tables in clock and data slew (0.05
 and 0.5 ns), found to 1 ps by a search that starts at 0 ns, steps out until
