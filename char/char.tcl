@@ -552,7 +552,7 @@ proc char::constraint_copy {id name cell ports loads kind dir clock_slew data_sl
                               [dict create $pin $first $related $active] $vdd]
     }
     lappend lines ".meas tran f_$id find v($node) at=[expr {$stop - 0.01}]n"
-    if {![dict exists $cell ff]} {
+    if {!$flipflop} {
         if {$kind eq "setup"} {
             set edge [char::direction $old $new]
             lappend lines ".meas tran m_$id trig v($data) val=$half $edge=1 targ v($node) val=$half $edge=1"

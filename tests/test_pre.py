@@ -165,10 +165,11 @@ def test_pre_figures_missing_or_garbled_fail(rise, message):
 # Whole bench on a model of the cell
 #------------------------------------------------------------------------------
 
-# Stands in for ngspice. Each copy's kind comes from its measures, its D
-# edge from the final level of D, and its arrival from the middles of the
-# last D ramp and the last rising CLK ramp. Q and ERR_PRE follow
-# thresholds given per cell, kind and D edge (ns). CLK to Q grows as clk_q * (1 + k / (arrival - capture)).
+# Stands in for ngspice. Each copy's kind comes from its measures, its D edge
+# from the final level of D, and its arrival from the middles of the last D
+# ramp and the last rising CLK ramp. Q and ERR_PRE follow thresholds given per
+# cell, kind and D edge (ns). CLK to Q grows as
+# clk_q * (1 + k / (arrival - capture)).
 STUB = r"""
 namespace eval stub {
     variable copies [dict create]

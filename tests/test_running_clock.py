@@ -312,8 +312,8 @@ def start(corner, figure, clock_slew, data_slew, grid):
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     arrivals = [SETTLED] + list(grid)
     (folder / "deck.sp").write_text(deck(corner, figure, clock_slew, data_slew, arrivals, NETLIST, models()))
-    log = open(folder / "ngspice.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(folder / "ngspice.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
 def measure(corner, figure, grid):

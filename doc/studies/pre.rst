@@ -11,10 +11,11 @@ CLK on the extracted canary_dff_1 and on the extracted
 sky130_fd_sc_hd__dfxtp_1 of the kit. As in the characteriser, CLK first
 runs one cycle, 1 ns high, in which Q takes the level that it leaves at the
 measured edge. Each corner takes one ngspice session for each cell, in
-which setup, hold, capture and pre_edge are searched to 1 ps. CLK and D have 0.05 ns slews, the characteriser's slew measure, and
-Q and ERR_PRE carry 5 fF. The figures follow the definitions of
-architecture Section 4. PRE is pre_edge less setup, and use case 1 asks it
-to be positive on both D edges at every corner.
+which setup, hold, capture and pre_edge are searched to 1 ps. CLK and D
+have 0.05 ns slews, the characteriser's slew measure, and Q and ERR_PRE
+carry 5 fF. The figures follow the definitions of architecture Section 4.
+PRE is pre_edge less setup, and use case 1 asks it to be positive on both D
+edges at every corner.
 
 Every figure on this page comes from ``bash .ci/run`` on a clean clone at
 commit f5c1423, in which ``signoff run signoff/cells.toml`` ran the bench

@@ -186,14 +186,13 @@ so that the nodes between the stacked devices of each latch feedback start
 where a running clock leaves them rather than at their leakage level. Q
 takes the level in that cycle that it leaves at the measured edge, so D of
 a hold copy starts at the new level and goes back to the old one in the
-middle of the high phase. Its constraint deck skips devices whose
-terminals did not move (ngspice's bypass option), and a copy whose search
-has ended is held still, so the copies still searching take longer time
-steps. The delay family runs
-without bypass, which would leave each device's current off by up to the
-cell's whole leakage. The input energy of the
-canary's D is taken while CLK is low, where the master, the shadow and the
-comparator follow D and ERR_PRE pulses.
+middle of the high phase. Its constraint deck skips devices whose terminals
+did not move (ngspice's bypass option), and a copy whose search has ended
+is held still, so the copies still searching take longer time steps. The
+delay family runs without bypass, which would leave each device's current
+off by up to the cell's whole leakage. The input energy of the canary's D
+is taken while CLK is low, where the master, the shadow and the comparator
+follow D and ERR_PRE pulses.
 
 The canary's prediction figures come from the same ngspice process, at
 0.05 ns slews on CLK and D and 5 fF on Q and ERR_PRE, with CLK falling
